@@ -1,0 +1,21 @@
+# One conversion of the whole sensor at tt and 25 C, from a settled rail.
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here sensor.tcl]
+source [file join $here measure.tcl]
+
+set clock [clock milliseconds]
+set deck [sensor::deck convert -temp 25 -starts {300 400} -stop_ns 1900]
+set text [sensor::run $deck]
+set conversion [lindex [sensor::take $text 1 "convert"] 0]
+set seconds [expr {([clock milliseconds] - $clock) / 1000.0}]
+
+set points "unknown"
+regexp {(?n)^\s*Transient time steps accepted\s+(\d+)} $text -> points
+regexp {(?n)accepted time points\s*=?\s*(\d+)} $text -> points
+
+puts "raw = [dict get $conversion raw]"
+puts "conversion_us = [format %.4f [measure::conversion_us $conversion $sensor::clock_ns]]"
+puts "run_seconds = $seconds"
+puts "accepted_points = $points"
+puts "log = [file rootname $deck].log"

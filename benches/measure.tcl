@@ -1,0 +1,118 @@
+# Figures of the whole-sensor benches, from the conversions that the control reported.
+
+namespace eval measure {}
+
+proc measure::require {caller condition message} {
+    if {![uplevel 1 [list expr $condition]]} {
+        error "$caller: $message"
+    }
+}
+
+proc measure::mean {values} {
+    measure::require measure::mean {[llength $values] > 0} "no values"
+    set sum 0.0
+    foreach value $values {
+        set sum [expr {$sum + $value}]
+    }
+    return [expr {$sum / [llength $values]}]
+}
+
+proc measure::raws {conversions} {
+    set out {}
+    foreach conversion $conversions {
+        if {![dict exists $conversion raw] || ![string is integer -strict [dict get $conversion raw]]} {
+            error "measure: a conversion has no integer raw code: $conversion"
+        }
+        lappend out [dict get $conversion raw]
+    }
+    return $out
+}
+
+# Start to done of one conversion: the accepting edge less one clock period,
+# since start may have risen up to a period before it.
+proc measure::conversion_us {conversion clock_ns} {
+    foreach key {accept_ns done_ns} {
+        if {![dict exists $conversion $key] || ![string is double -strict [dict get $conversion $key]]} {
+            error "measure: a conversion has no $key: $conversion"
+        }
+    }
+    set span [expr {[dict get $conversion done_ns] - [dict get $conversion accept_ns]}]
+    measure::require measure::conversion_us {$span > 0} "done before its start in $conversion"
+    return [expr {($span + $clock_ns) / 1000.0}]
+}
+
+# TRANSFER
+# results: temperature -> list of conversions. Temperatures 25 and 100 carry
+# the trim readings, as means of their conversions.
+proc measure::transfer {results clock_ns gain_nominal c2_per_c} {
+    set temps [lsort -real [dict keys $results]]
+    foreach needed {25 100} {
+        measure::require measure::transfer {$needed in $temps} "no conversions at $needed C"
+    }
+    measure::require measure::transfer {[llength $temps] >= 3} "fewer than three temperatures"
+
+    set figures {}
+    set longest 0.0
+    foreach temp $temps {
+        foreach conversion [dict get $results $temp] {
+            set longest [expr {max($longest, [conversion_us $conversion $clock_ns])}]
+        }
+    }
+    lappend figures conversion_us [format %.4f $longest]
+
+    # Resolution and steps between adjacent temperatures
+    set steps {}
+    set resolutions {}
+    foreach low [lrange $temps 0 end-1] high [lrange $temps 1 end] {
+        set step [expr {[mean [raws [dict get $results $high]]] - [mean [raws [dict get $results $low]]]}]
+        lappend steps $step
+        if {$step > 0} {
+            lappend resolutions [expr {($high - $low) / $step}]
+        }
+    }
+    lappend figures min_step_lsb [format %.3f [tcl::mathfunc::min {*}$steps]]
+    if {[llength $resolutions] == [llength $steps]} {
+        lappend figures resolution_max_c [format %.4f [tcl::mathfunc::max {*}$resolutions]]
+        lappend figures resolution_min_c [format %.4f [tcl::mathfunc::min {*}$resolutions]]
+    } else {
+        puts stderr "measure::transfer: the code does not rise at every step ($steps), so no resolution is printed"
+    }
+
+    # Two-point and one-point trim with the product's procedures
+    set r1 [mean [raws [dict get $results 25]]]
+    set r2 [mean [raws [dict get $results 100]]]
+    lappend figures raw_25 $r1 raw_100 $r2
+    set c2_word [tsense::c2_word $c2_per_c]
+    if {[catch {tsense::trim2 $r1 $r2} words]} {
+        puts stderr "measure::transfer: two-point trim refused: $words"
+        return $figures
+    }
+    lappend figures trim_gain_word [dict get $words gain] trim_offset_word [dict get $words offset]
+    lappend figures trim2_error_c [format %.3f [worst_error $results $words $c2_word]]
+
+    if {[catch {tsense::trim1 $r1 $gain_nominal} words]} {
+        puts stderr "measure::transfer: one-point trim refused: $words"
+        return $figures
+    }
+    lappend figures trim1_error_c [format %.3f [worst_error $results $words $c2_word]]
+    return $figures
+}
+
+proc measure::worst_error {results words c2_word} {
+    set worst 0.0
+    foreach temp [dict keys $results] {
+        foreach raw [raws [dict get $results $temp]] {
+            set reading [tsense::correct $raw [dict get $words offset] [dict get $words gain] $c2_word]
+            set worst [expr {max($worst, abs($reading - $temp))}]
+        }
+    }
+    return $worst
+}
+
+# SPREAD
+# Largest minus smallest raw code.
+proc measure::spread {conversions} {
+    set codes [raws $conversions]
+    measure::require measure::spread {[llength $codes] >= 2} "fewer than two conversions"
+    return [expr {[tcl::mathfunc::max {*}$codes] - [tcl::mathfunc::min {*}$codes]}]
+}

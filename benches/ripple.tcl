@@ -1,0 +1,34 @@
+# Repeated conversions under 50 mV of 10 MHz ripple on VDD, at ripple phases spread over one period.
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here sensor.tcl]
+source [file join $here measure.tcl]
+
+set settle 300
+set length 1900
+set phases {0 60 120 180 240 300}
+
+# The rail's own ripple is taken over the window of each run.
+set measure "meas tran rail_pp pp v(xcore.vring) from=[expr {$settle + 200}]n to=[expr {$settle + 1100}]n
+echo \"rail_pp = \$&rail_pp\""
+
+set jobs {}
+foreach phase $phases {
+    lappend jobs $phase [sensor::deck ripple_$phase -temp 25 -supply "sin({vdd} 0.05 10meg 0 0 $phase)" \
+        -starts [list $settle [expr {$settle + 100}]] -stop_ns $length -measure $measure]
+}
+
+set logs [sensor::run_all $jobs]
+set conversions {}
+set rail 0.0
+foreach phase $phases {
+    set text [dict get $logs $phase]
+    lappend conversions {*}[sensor::take $text 1 "ripple at $phase deg"]
+    set rail [expr {max($rail, [sensor::figure $text rail_pp])}]
+}
+
+foreach phase $phases conversion $conversions {
+    puts "raw_phase_$phase = [dict get $conversion raw]"
+}
+puts "spread_lsb = [measure::spread $conversions]"
+puts "rail_ripple_mv = [format %.3f [expr {$rail * 1000}]]"

@@ -1,0 +1,36 @@
+# Reading shift from 1.14 to 1.26 V at 25 C, in C by the part's own gain from a 100 C reading.
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here sensor.tcl]
+source [file join $here measure.tcl]
+
+set settle 300
+set length 2600
+set starts [list $settle [expr {$settle + 100}]]
+
+set jobs {}
+foreach volts {1.14 1.20 1.26} {
+    lappend jobs $volts [sensor::deck supply_$volts -temp 25 -supply $volts -starts $starts -stop_ns $length]
+}
+lappend jobs hot [sensor::deck supply_hot -temp 100 -starts $starts -stop_ns $length]
+
+set logs [sensor::run_all $jobs]
+set raws [dict create]
+foreach key {1.14 1.20 1.26 hot} {
+    dict set raws $key [measure::raws [sensor::take [dict get $logs $key] 1 "supply run $key"]]
+}
+
+set span [expr {[dict get $raws hot] - [dict get $raws 1.20]}]
+if {$span <= 0} {
+    puts stderr "supply: the code does not rise from 25 to 100 C ($span), so there is no gain"
+    exit 1
+}
+set gain [expr {75.0 / $span}]
+set codes [list [dict get $raws 1.14] [dict get $raws 1.20] [dict get $raws 1.26]]
+set shift [expr {([tcl::mathfunc::max {*}$codes] - [tcl::mathfunc::min {*}$codes]) * $gain}]
+
+foreach key {1.14 1.20 1.26} {
+    puts "raw_[string map {. p} $key] = [dict get $raws $key]"
+}
+puts "gain_c_per_lsb = [format %.4f $gain]"
+puts "shift_c = [format %.3f $shift]"

@@ -1,0 +1,53 @@
+// Bench wrapper that runs the product control unchanged and reports each conversion to the log.
+
+`timescale 1ns / 1ps
+
+module tsense_monitor #(
+    parameter int READY_CYCLES = 200,
+    parameter logic signed [23:0] C2_Q = '0
+) (
+    input  logic               clk,
+    input  logic               rst_n,
+    input  logic               en,
+    input  logic               start,
+    input  logic        [13:0] trim_offset,
+    input  logic        [10:0] trim_gain,
+    input  logic               stop,
+    input  logic        [11:0] count,
+    input  logic               ovf,
+    output logic               ready,
+    output logic               busy,
+    output logic               done,
+    output logic               error,
+    output logic signed [8:0]  temp,
+    output logic        [12:0] raw,
+    output logic               ldo_en,
+    output logic               ring_en,
+    output logic               clr,
+    output logic               arm
+);
+
+    tsense_ctrl #(.READY_CYCLES(READY_CYCLES), .C2_Q(C2_Q)) control (.*);
+
+    // REPORTS
+    // Lines start with TSENSE so that the bench scripts can find them.
+
+    logic busy_last = 1'b0;
+    logic error_last = 1'b0;
+    logic ready_last = 1'b0;
+
+    always @(posedge clk) begin
+        busy_last <= busy;
+        error_last <= error;
+        ready_last <= ready;
+        if (busy && !busy_last)
+            $display("TSENSE accept t_ns=%0.3f", $realtime);
+        if (done)
+            $display("TSENSE done t_ns=%0.3f raw=%0d temp=%0d", $realtime, raw, temp);
+        if (error && !error_last)
+            $display("TSENSE error t_ns=%0.3f", $realtime);
+        if (ready && !ready_last)
+            $display("TSENSE ready t_ns=%0.3f", $realtime);
+    end
+
+endmodule

@@ -1,0 +1,120 @@
+Design review
+=============
+
+The plan was reviewed before design work against the specification, by working
+concrete cases through it. The table keeps each fault that held, with its fix
+and the bench, row or test that covers it. Rows R1 to R3 come from a second
+reading of the plan, each checked against the built circuit or logic where it
+exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - With the period ratio moving about 0.1 %/C, a count near 520 gives
+       about 0.5 LSB/C, so a step is 1.9 C against the 1.2 C limit.
+     - high
+     - The rings were characterised alone first. At 0.89 V a short-channel
+       stack differs from a plain ring by only 0.03 %/C, so the window ring
+       uses 0.35 um stacked devices (+0.13 %/C) against a minimum-length plain
+       ring (-0.09 %/C). Both edges of C are counted and the counter has
+       12 bits.
+     - ring_pair (rows ring_slope, ring_slope_max); transfer
+       (resolution_coarse, resolution_fine)
+   * - DR2
+     - A window of 1.1 to 1.2 us at tt grows to almost 2 us at ss and 125 C,
+       so the conversion misses 2 us.
+     - high
+     - The stacked ring times the window because its period moves least
+       (0.80 to 1.32 of its tt value over corners and temperatures). The window
+       is 128 W periods, 0.99 us at tt and at most 1.33 us.
+     - ring_pair (ring_window); transfer (conversion_time)
+   * - DR3
+     - If the code fell with temperature, the gain word would be negative and
+       could not be held.
+     - high
+     - W rises with temperature and C falls, so the count rises by
+       construction. The trim procedure refuses r2 <= r1.
+     - transfer (function_corners); tests/trim (r2 < r1, r2 = r1, spans of 62
+       and 150 LSB)
+   * - DR4
+     - The ratio of two periods bows and leaves several C after a linear
+       two-point trim.
+     - high
+     - A fixed curvature term, zero at 25 and 100 C, with its coefficient
+       fitted at tt by trim/fit_nominal.tcl.
+     - transfer (trim2_error) at every corner
+   * - DR5
+     - Half an LSB at each trim point is magnified by extrapolation to -20 C.
+     - medium
+     - Four conversions are averaged at each trim temperature.
+     - transfer (trim2_error)
+   * - DR6
+     - With the rings stopped the pass device carries nA, the output pole
+       falls to kHz and the loop has no phase margin.
+     - high
+     - A dummy load mirrored from IBIAS while the rings are stopped, a 3 uA
+       bleed, a series rppd resistor with the Miller capacitor.
+     - ldo_loop (ldo_stability), rings stopped and running; fault
+       ldo_miller_short
+   * - DR7
+     - Enabling the rings 10 us after the LDO puts a load step after the
+       start-up limit.
+     - high
+     - ring_en rises with ldo_en, and ready follows 200 cycles later.
+     - ldo_start (ldo_startup, ldo_settled_by_ready); sequence
+   * - DR8
+     - The Miller capacitor couples 50 mV of 10 MHz ripple onto the rail,
+       2 to 4 LSB of spread.
+     - medium
+     - A gate-to-VDD capacitor several times the Miller capacitor.
+     - ldo_psr (rail_ripple_mv); ripple (ripple_spread, rail_ripple_mv)
+   * - DR9
+     - With start held high a stale stop is captured, and a window that never
+       closes leaves busy high.
+     - high
+     - clr clears both synchroniser flops, the control acts on a rising edge
+       of stop, and a 100-cycle timeout or en falling ends the conversion with
+       error.
+     - tests/logic/tsense_ctrl_tb.sv
+   * - DR10
+     - At 20 core-minutes a conversion, the planned runs take 2 to 4 hours.
+     - high
+     - One sensor per process, a settled start, the compact tff in every
+       counting stage, and the cost measured before the benches were fixed.
+     - README (measured cost of a conversion and of every bench)
+   * - DR11
+     - A free-running control of kit flip-flops costs about 77 uA, so the
+       macro draws about 140 uA.
+     - high
+     - A clock-gated control and the compact tff in the counter.
+     - sequence (supply_current), pending until the control's share is
+       counted from its routed netlist
+   * - R1
+     - A latch-and-AND gate passes only whole pulses of C, so with both edges
+       counted every code is even and the step doubles.
+     - high
+     - The gate freezes C at its present level, high or low. count[0] is C
+       XOR its level at the opening, and the ripple chain counts its falling
+       edges.
+     - counter_parity (counter_odd_codes, counter_even_codes)
+   * - R2
+     - ready may rise while the rail is still millivolts from its final
+       value, so a first reading could be several C off.
+     - high
+     - The control accepts start only while ready is high, and the rail must
+       be within 1 mV of final 4 us after en at every corner.
+     - ldo_start (ldo_settled_by_ready); tests/logic
+   * - R3
+     - A 10 MHz clock, which the port table allowed, makes a conversion about
+       2.3 us.
+     - medium
+     - clk is specified as 25 to 50 MHz, and the transfer bench converts at
+       25 MHz.
+     - transfer (conversion_time)

@@ -1,0 +1,69 @@
+source [file join [file dirname [file normalize [info script]]] .. .. trim correct.tcl]
+
+set c2_values {0 -0.0012 0.0012}
+set random_vectors 100
+expr {srand(20240607)}
+
+proc random_integer {low high} {
+    return [expr {$low + int(rand() * ($high - $low + 1))}]
+}
+
+# DIRECTED VECTORS
+# Each is raw, offset and gain. With gain 1024 and offset 4 raw - q the
+# reading is q / 4 C.
+
+set directed {
+    {1000 3917 1239}
+    {1062 3917 1239}
+    {2000 7990 1024}
+    {2000 8010 1024}
+    {2000 7991 1024}
+    {2000 8011 1024}
+    {2000 8009 1024}
+    {2000 8080 1024}
+    {2000 7500 1024}
+    {2000 8100 1024}
+    {2000 7600 1024}
+    {2000 6979 1024}
+    {2000 6978 1024}
+    {2000 6800 1024}
+    {2000 9022 1024}
+    {2000 9025 1024}
+    {2000 9021 1024}
+    {4095 0 2047}
+    {0 16383 2047}
+    {0 0 0}
+    {4095 16383 2047}
+    {4096 16383 2047}
+    {8191 0 1}
+    {6000 0 1024}
+    {1 0 1}
+    {2048 8192 2047}
+}
+
+# ROWS
+# c2_word raw trim_offset trim_gain temp
+
+foreach c2 $c2_values {
+    set word [tsense::c2_word $c2]
+    foreach vector $directed {
+        lassign $vector raw offset gain
+        puts "$word $raw $offset $gain [tsense::correct $raw $offset $gain $word]"
+    }
+
+    # Two thirds are trimmed parts read between -60 and 180 C, the rest any words.
+    for {set i 0} {$i < $random_vectors} {incr i} {
+        if {$i % 3 == 2} {
+            set raw [random_integer 0 8191]
+            set offset [random_integer 0 16383]
+            set gain [random_integer 0 2047]
+        } else {
+            set gain [random_integer 500 1300]
+            set offset [random_integer 2000 12000]
+            set reading [expr {-60.0 + 240.0 * rand()}]
+            set raw [expr {int(($offset + $reading * 4096.0 / $gain) / 4.0)}]
+            set raw [expr {min(4095, max(0, $raw))}]
+        }
+        puts "$word $raw $offset $gain [tsense::correct $raw $offset $gain $word]"
+    }
+}

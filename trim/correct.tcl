@@ -1,0 +1,64 @@
+namespace eval tsense {
+    namespace export correct c2_word
+}
+
+# ARGUMENT CHECKS
+
+proc tsense::integer_in {caller name value low high} {
+    if {![string is entier -strict $value] || $value < $low || $value > $high} {
+        return -code error -errorcode [list TSENSE RANGE $name] \
+            "$caller: $name must be an integer from $low to $high, got \"$value\""
+    }
+    return [expr {$value}]
+}
+
+proc tsense::number {caller name value} {
+    if {![string is double -strict $value]
+            || [catch {expr {abs($value) < Inf}} finite] || !$finite} {
+        return -code error -errorcode [list TSENSE NUMBER $name] \
+            "$caller: $name must be a finite number, got \"$value\""
+    }
+    return [expr {double($value)}]
+}
+
+# CURVATURE WORD
+
+proc tsense::c2_word {c2} {
+    set c2 [number c2_word c2 $c2]
+    set word [expr {round($c2 * 16777216.0)}]
+    if {$word < -8388608 || $word > 8388607} {
+        return -code error -errorcode {TSENSE RANGE c2} \
+            "c2_word: c2 = $c2 per C does not fit the signed 24-bit word"
+    }
+    return $word
+}
+
+# CORRECTION
+# Integer arithmetic identical to the correction in tsense_ctrl. The shifts
+# of negative values floor, as the arithmetic shifts of the RTL do.
+
+proc tsense::correct {raw trim_offset trim_gain {c2_word 0}} {
+    set raw [integer_in correct raw $raw 0 8191]
+    set trim_offset [integer_in correct trim_offset $trim_offset 0 16383]
+    set trim_gain [integer_in correct trim_gain $trim_gain 0 2047]
+    set c2_word [integer_in correct c2_word $c2_word -8388608 8388607]
+
+    if {$raw >= 4096} {
+        return 255
+    }
+
+    set linear [expr {(4 * $raw - $trim_offset) * $trim_gain}]
+    if {$linear >= 1048576} {
+        return 255
+    }
+    if {$linear < -1048576} {
+        return -256
+    }
+
+    set reading [expr {$linear >> 4}]
+    set curvature [expr {(($reading - 6400) * ($reading - 25600)) >> 8}]
+    set curve [expr {($c2_word * $curvature) >> 20}]
+    set rounded [expr {($linear + $curve + 2048) >> 12}]
+
+    return [expr {min(255, max(-256, $rounded))}]
+}

@@ -1,0 +1,65 @@
+source [file join [file dirname [info script]] correct.tcl]
+
+namespace eval tsense {
+    namespace export trim1 trim2
+}
+
+# READINGS AND WORDS
+
+# A trim reading is the mean of four raw codes, so it is held in quarters
+# of an LSB and the words are computed in integers.
+proc tsense::quarters {caller name reading} {
+    set reading [number $caller $name $reading]
+    set quarters [expr {$reading * 4.0}]
+    if {$quarters != floor($quarters)} {
+        return -code error -errorcode [list TSENSE READING $name] \
+            "$caller: $name = $reading is not a mean of four raw codes (a multiple of 0.25)"
+    }
+    if {$reading < 0 || $reading > 4095} {
+        return -code error -errorcode [list TSENSE READING $name] \
+            "$caller: $name = $reading is outside the counter's range of 0 to 4095"
+    }
+    return [expr {entier($quarters)}]
+}
+
+# Rounds numerator / denominator half up, with a positive denominator.
+proc tsense::divide_rounded {numerator denominator} {
+    return [expr {(2 * $numerator + $denominator) / (2 * $denominator)}]
+}
+
+proc tsense::offset_word {caller quarters_25 gain} {
+    set offset [divide_rounded [expr {$quarters_25 * $gain - 25 * 4096}] $gain]
+    if {$offset < 0 || $offset > 16383} {
+        return -code error -errorcode {TSENSE RANGE trim_offset} \
+            "$caller: offset word $offset is outside 0 to 16383"
+    }
+    return $offset
+}
+
+# TWO-POINT TRIM
+
+proc tsense::trim2 {r1 r2} {
+    set quarters_25 [quarters trim2 r1 $r1]
+    set quarters_100 [quarters trim2 r2 $r2]
+    set span [expr {$quarters_100 - $quarters_25}]
+    if {$span <= 0} {
+        return -code error -errorcode {TSENSE SLOPE} \
+            "trim2: the 100 C reading r2 = $r2 must be above the 25 C reading r1 = $r1"
+    }
+
+    set gain [divide_rounded [expr {4 * 1024 * 75}] $span]
+    if {$gain < 1 || $gain > 2047} {
+        return -code error -errorcode {TSENSE RANGE trim_gain} \
+            "trim2: gain word $gain for a span of [expr {$span / 4.0}] LSB is outside 1 to 2047"
+    }
+
+    return [dict create gain $gain offset [offset_word trim2 $quarters_25 $gain]]
+}
+
+# ONE-POINT TRIM
+
+proc tsense::trim1 {r1 gain_nominal} {
+    set quarters_25 [quarters trim1 r1 $r1]
+    set gain [integer_in trim1 gain_nominal $gain_nominal 1 2047]
+    return [dict create gain $gain offset [offset_word trim1 $quarters_25 $gain]]
+}
