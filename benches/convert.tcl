@@ -5,7 +5,7 @@ source [file join $here sensor.tcl]
 source [file join $here measure.tcl]
 
 set clock [clock milliseconds]
-set deck [sensor::deck convert -temp 25 -starts {300 400} -stop_ns 1900]
+set deck [sensor::deck convert -temp 25 -starts {300 1000} -stop_ns 3000 -halt 1]
 set text [sensor::run $deck]
 set conversion [lindex [sensor::take $text 1 "convert"] 0]
 set seconds [expr {([clock milliseconds] - $clock) / 1000.0}]

@@ -5,17 +5,20 @@ source [file join $here sensor.tcl]
 source [file join $here measure.tcl]
 
 set settle 300
-set length 1900
+set length 3000
 set phases {0 60 120 180 240 300}
 
-# The rail's own ripple is taken over the window of each run.
-set measure "meas tran rail_pp pp v(xcore.vring) from=[expr {$settle + 200}]n to=[expr {$settle + 1100}]n
+# The rail's own ripple is taken from the end of clr to done.
+set measure "let half = 0.5
+meas tran t_clear when v(clr_core)=\$&half fall=1
+meas tran t_done when v(done_a)=\$&half rise=1
+meas tran rail_pp pp v(xcore.vring) from=\$&t_clear to=\$&t_done
 echo \"rail_pp = \$&rail_pp\""
 
 set jobs {}
 foreach phase $phases {
     lappend jobs $phase [sensor::deck ripple_$phase -temp 25 -supply "sin({vdd} 0.05 10meg 0 0 $phase)" \
-        -starts [list $settle [expr {$settle + 100}]] -stop_ns $length -measure $measure]
+        -starts [list $settle 1000] -stop_ns $length -measure $measure -halt 1]
 }
 
 set logs [sensor::run_all $jobs]

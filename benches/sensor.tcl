@@ -96,6 +96,7 @@ proc sensor::count_nets {prefix} {
 #   -c2_q N            curvature word of the control
 #   -save LIST         extra nodes to keep
 #   -measure TEXT      .control lines run after the transient
+#   -halt 0|1          1: end the transient when done first rises
 proc sensor::deck {name args} {
     variable clock_ns
     variable settled_ready
@@ -106,9 +107,9 @@ proc sensor::deck {name args} {
 
     set setting [setting]
     set options [dict merge [dict create -temp [dict get $setting temp] -supply "{vdd}" \
-        -starts {} -en_ns 40 -settled 1 -stop_ns 3000 -clock_ns $clock_ns -c2_q 0 -save {} -measure ""] $args]
+        -starts {} -en_ns 40 -settled 1 -stop_ns 3000 -clock_ns $clock_ns -c2_q 0 -save {} -measure "" -halt 0] $args]
     foreach key [dict keys $options] {
-        if {$key ni {-temp -supply -starts -en_ns -settled -stop_ns -clock_ns -c2_q -save -measure}} {
+        if {$key ni {-temp -supply -starts -en_ns -settled -stop_ns -clock_ns -c2_q -save -measure -halt}} {
             error "sensor::deck: unknown option $key"
         }
     }
@@ -198,6 +199,15 @@ XBARM arm_core arm_a vdd 0 sg13g2_buf_1
 .control
 set num_threads=1
 option temp=${-temp}
+* The control's XSPICE devices make ngspice drop trtol to 1 for the whole
+* circuit. xtrtol puts back the default of 7 that every block bench runs at.
+set xtrtol=7
+* reltol 1e-3 in place of the configuration's 1e-4 saves a third of the run;
+* at tt and 25 C it moved the count by 2 of 545 and the window end by 0.4 ns.
+option reltol=1e-3
+[expr {${-halt} ? "stop when v(done_a) > 0.5" : "*"}]
+* Keep the 50 ps step cap. With a 100 ps cap the count at tt and 25 C fell
+* from 543 to 533, and with 200 ps the run stopped where the rings start.
 tran 50p ${-stop_ns}n
 ${-measure}
 .endc
@@ -213,13 +223,34 @@ ${-measure}
 # RUN
 # One ngspice process, one thread, its output in a log beside the deck.
 proc sensor::start {deck} {
+    set dir [file dirname [file normalize $deck]]
+    spiceinit $dir
     set log [file rootname $deck].log
-    return [open [list | ngspice -b $deck >& $log] r]
+    set script {cd "$1" && ngspice -b "$2" > "$3" 2>&1; echo "exit $?"}
+    return [open |[list sh -c $script sh $dir [file normalize $deck] [file normalize $log]] r]
+}
+
+# The kit's compiled device models are loaded from .spiceinit in the run
+# folder. Under signoff the folder may already have one, which is kept.
+proc sensor::spiceinit {dir} {
+    global env
+    set path [file join $dir .spiceinit]
+    if {[file exists $path]} {
+        return
+    }
+    set osdi [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice osdi]
+    set file [open $path w]
+    puts $file "set num_threads=1\nset ng_nomodcheck"
+    foreach model {mosvar psp103 psp103_nqs r3_cmc} {
+        puts $file "osdi [file join $osdi $model.osdi]"
+    }
+    close $file
 }
 
 # Waits for the process, then fails on any error that its log shows.
 proc sensor::finish {channel deck} {
-    set status [catch {close $channel} message]
+    set reply [read $channel]
+    catch {close $channel}
     set log [file rootname $deck].log
     if {![file exists $log]} {
         error "sensor: ngspice left no log for $deck"
@@ -232,8 +263,11 @@ proc sensor::finish {channel deck} {
             error "sensor: ngspice failed on $deck: [string trim $line]"
         }
     }
-    if {$status} {
-        error "sensor: ngspice failed on $deck: $message"
+    if {![regexp {exit (\d+)} $reply -> status]} {
+        error "sensor: ngspice on $deck ended with no exit status"
+    }
+    if {$status != 0} {
+        error "sensor: ngspice exited with status $status on $deck"
     }
     return $text
 }
@@ -274,7 +308,7 @@ proc sensor::figure {text name} {
 }
 
 # Runs {key deck ...} a few processes at a time and returns key -> log text.
-proc sensor::run_all {jobs {parallel 2}} {
+proc sensor::run_all {jobs {parallel 6}} {
     set out [dict create]
     while {[llength $jobs]} {
         set batch [lrange $jobs 0 [expr {2 * $parallel - 1}]]

@@ -37,4 +37,8 @@ lassign [measure::raws $conversions] first_raw second_raw
 puts "raw_1 = $first_raw"
 puts "raw_2 = $second_raw"
 puts "repeat_lsb = [expr {abs($first_raw - $second_raw)}]"
-puts "idd_ua = [format %.3f [sensor::figure $text idd_measured_ua]]"
+# The macro's figure, idd_ua, also needs the control's share from a power
+# analysis of its routed netlist, which does not exist yet. Only the
+# transistor part is printed, under its own name, so supply_current stays
+# unmet rather than passing on part of the current.
+puts "idd_core_ua = [format %.3f [sensor::figure $text idd_measured_ua]]"

@@ -5,14 +5,14 @@ source [file join $here sensor.tcl]
 source [file join $here measure.tcl]
 
 set settle 300
-set length 2600
-set starts [list $settle [expr {$settle + 100}]]
+set length 3000
+set starts [list $settle 1000]
 
 set jobs {}
 foreach volts {1.14 1.20 1.26} {
-    lappend jobs $volts [sensor::deck supply_$volts -temp 25 -supply $volts -starts $starts -stop_ns $length]
+    lappend jobs $volts [sensor::deck supply_$volts -temp 25 -supply $volts -starts $starts -stop_ns $length -halt 1]
 }
-lappend jobs hot [sensor::deck supply_hot -temp 100 -starts $starts -stop_ns $length]
+lappend jobs hot [sensor::deck supply_hot -temp 100 -starts $starts -stop_ns $length -halt 1]
 
 set logs [sensor::run_all $jobs]
 set raws [dict create]

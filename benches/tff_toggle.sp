@@ -40,9 +40,15 @@ let clear_ok = 1
 let vq = v(q)
 let vqb = v(qb)
 let vq2 = v(q2)
+let q_clr = -100
+let qb_clr = -100
+let q2_clr = -100
 meas tran q_clr find v(q) at=1.9n
 meas tran qb_clr find v(qb) at=1.9n
 meas tran q2_clr find v(q2) at=1.9n
+if q_clr < -10 or qb_clr < -10 or q2_clr < -10
+  let clear_ok = 0
+end
 if q_clr > vlow
   let clear_ok = 0
 end
@@ -107,6 +113,11 @@ end
 * HOLD
 * The edge that forces the clock high toggles Q once; Q must then stay put.
 let hold_ok = 1
+let q_before = -100
+let q_high1 = -100
+let q_high2 = -100
+let q_low1 = -100
+let q_low2 = -100
 meas tran q_before find v(q) at=$&tstop
 let t1 = tstop + 2n + 10n
 let t2 = tstop + 2n + thold_cs - 10n
@@ -116,6 +127,9 @@ meas tran q_high1 find v(q) at=$&t1
 meas tran q_high2 find v(q) at=$&t2
 meas tran q_low1 find v(q) at=$&t3
 meas tran q_low2 find v(q) at=$&t4
+if q_before < -10 or q_high1 < -10 or q_high2 < -10 or q_low1 < -10 or q_low2 < -10
+  let hold_ok = 0
+end
 if abs(q_high1 - q_high2) > vlow or abs(q_low1 - q_low2) > vlow
   let hold_ok = 0
 end
@@ -133,8 +147,13 @@ if q_low2 > vlow and q_low2 < vhigh
 end
 
 * CURRENT
+let i_avg = 1
 meas tran i_avg avg i(VDD) from=3n to=$&tstop
 let idd_ua = -i_avg*1e6
+if i_avg > 0
+  echo "tff_toggle: supply current not measured"
+  quit 1
+end
 
 echo "tff_toggle_ok = $&toggle_ok"
 echo "tff_clear_ok = $&clear_ok"
@@ -144,14 +163,14 @@ echo "tff_idd_ua = $&idd_ua"
 * FREQUENCY SWEEP
 let max_mhz = 0
 let failed = 0
-foreach f_mhz 1000 1400 2000 2800 4000
+foreach f_hz 1000e6 1400e6 2000e6 2800e6 4000e6
   if failed = 0
-    alterparam fck = $f_mhz.e6
+    alterparam fck = $f_hz
     alterparam cycles = 30
     alterparam thold = 5n
     reset
     run
-    let tck_f = 1e-6/$f_mhz
+    let tck_f = 1/$f_hz
     let pass = 1
     let k = 1
     while k <= 12
@@ -169,7 +188,7 @@ foreach f_mhz 1000 1400 2000 2800 4000
       let k = k + 1
     end
     if pass = 1
-      let max_mhz = $f_mhz
+      let max_mhz = $f_hz / 1e6
     else
       let failed = 1
     end

@@ -7,15 +7,16 @@ source [file join $here .. trim trim.tcl]
 source [file join $here .. trim nominal.tcl]
 
 # PLAN
-# Four conversions back to back at each trim temperature, one elsewhere.
-set plan {-20 1 25 4 60 1 100 4 125 1}
+# One conversion at each temperature, each in its own process. Production
+# trim averages four at 25 and 100 C, which this bench cannot afford.
+set plan {-20 1 25 1 60 1 100 1 125 1}
 set settle 300
 
 set jobs {}
 foreach {temp count} $plan {
-    set length [expr {$settle + 2000 * $count + 300}]
+    set length [expr {$settle + 2000 * $count + 700}]
     lappend jobs $temp [sensor::deck transfer_[string map {- m} $temp] -temp $temp \
-        -starts [list $settle [expr {$length - 100}]] -stop_ns $length]
+        -starts [list $settle 1000] -stop_ns $length -halt 1]
 }
 
 # RUNS

@@ -42,12 +42,15 @@ module tsense_monitor #(
         ready_last <= ready;
         if (busy && !busy_last)
             $display("TSENSE accept t_ns=%0.3f", $realtime);
-        if (done)
-            $display("TSENSE done t_ns=%0.3f raw=%0d temp=%0d", $realtime, raw, temp);
         if (error && !error_last)
             $display("TSENSE error t_ns=%0.3f", $realtime);
         if (ready && !ready_last)
             $display("TSENSE ready t_ns=%0.3f", $realtime);
     end
+
+    // Reported as done rises, because a bench may end its run there. The
+    // 1 ps wait lets temp, written on the same edge, settle first.
+    always @(posedge done)
+        #0.001 $display("TSENSE done t_ns=%0.3f raw=%0d temp=%0d", $realtime - 0.001, raw, temp);
 
 endmodule

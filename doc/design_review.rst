@@ -62,7 +62,7 @@ exists.
      - A dummy load mirrored from IBIAS while the rings are stopped, a 3 uA
        bleed, a series rppd resistor with the Miller capacitor.
      - ldo_loop (ldo_stability), rings stopped and running; fault
-       ldo_miller_short
+       ldo_miller_to_vss
    * - DR7
      - Enabling the rings 10 us after the LDO puts a load step after the
        start-up limit.

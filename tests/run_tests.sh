@@ -30,7 +30,8 @@ run_suite() {
     failed=$((failed + suite_failed))
 }
 
-run_suite tclsh tests/trim/all.tcl
+run_suite tclsh tests/all.tcl
+run_suite sh tests/generated.sh
 run_suite sh tests/logic/run.sh
 
 echo "$passed passed, $failed failed"

@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
 # Writes trim/nominal.tcl from the log of a ring_pair run at the typical corner:
-#   signoff sim signoff/tsense.toml ring_pair --corner tt
+#   signoff sim signoff/tsense.toml ring_pair --corner tt (or a scratch configuration)
 #   tclsh trim/fit_nominal.tcl build/signoff/tsense.sim.ring_pair/spec/ring_pair/tt/run.log
 
 if {[llength $argv] != 1} {

@@ -12,7 +12,8 @@ proc tcltest::cleanupTestsHook {} {
     incr ::failed $numTests(Failed)
 }
 
-foreach file [lsort [glob -directory [file dirname [file normalize [info script]]] *.test]] {
+set here [file dirname [file normalize [info script]]]
+foreach file [lsort [glob [file join $here * *.test]]] {
     if {[catch {uplevel #0 [list source $file]} message]} {
         puts "[file tail $file]: $message"
         incr failed
