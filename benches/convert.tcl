@@ -5,14 +5,14 @@ source [file join $here sensor.tcl]
 source [file join $here measure.tcl]
 
 set clock [clock milliseconds]
-set deck [sensor::deck convert -temp 25 -starts {300 1000} -stop_ns 3000 -halt 1]
+set deck [sensor::deck convert -temp 25 -starts {300 1000} -stop_ns 3000 -halt 1 -measure "rusage everything"]
 set text [sensor::run $deck]
 set conversion [lindex [sensor::take $text 1 "convert"] 0]
 set seconds [expr {([clock milliseconds] - $clock) / 1000.0}]
 
-set points "unknown"
-regexp {(?n)^\s*Transient time steps accepted\s+(\d+)} $text -> points
-regexp {(?n)accepted time points\s*=?\s*(\d+)} $text -> points
+if {![regexp {(?n)^\s*Accepted timepoints\s*=\s*(\d+)} $text -> points]} {
+    error "convert: the run printed no count of accepted time points"
+}
 
 puts "raw = [dict get $conversion raw]"
 puts "conversion_us = [format %.4f [measure::conversion_us $conversion $sensor::clock_ns]]"

@@ -222,12 +222,14 @@ ${-measure}
 
 # RUN
 # One ngspice process, one thread, its output in a log beside the deck.
-proc sensor::start {deck} {
+# Runs started together are niced, so that a lone long run (the sequence
+# bench) keeps a whole core while the others share the rest.
+proc sensor::start {deck {niceness 0}} {
     set dir [file dirname [file normalize $deck]]
     spiceinit $dir
     set log [file rootname $deck].log
-    set script {cd "$1" && ngspice -b "$2" > "$3" 2>&1; echo "exit $?"}
-    return [open |[list sh -c $script sh $dir [file normalize $deck] [file normalize $log]] r]
+    set script {cd "$1" && nice -n "$4" ngspice -b "$2" > "$3" 2>&1; echo "exit $?"}
+    return [open |[list sh -c $script sh $dir [file normalize $deck] [file normalize $log] $niceness] r]
 }
 
 # The kit's compiled device models are loaded from .spiceinit in the run
@@ -258,6 +260,10 @@ proc sensor::finish {channel deck} {
     set file [open $log]
     set text [read $file]
     close $file
+
+    # ngspice ends its progress lines with a carriage return, and the
+    # control's report lines land right after one.
+    set text [string map [list \r \n] $text]
     foreach pattern {{(?n)^\s*Error\b.*$} {(?n)^.*[Tt]imestep too small.*$} {(?n)^.*simulation\(s\) aborted.*$}} {
         if {[regexp $pattern $text line]} {
             error "sensor: ngspice failed on $deck: [string trim $line]"
@@ -315,7 +321,7 @@ proc sensor::run_all {jobs {parallel 6}} {
         set jobs [lrange $jobs [expr {2 * $parallel}] end]
         set channels {}
         foreach {key deck} $batch {
-            lappend channels [start $deck]
+            lappend channels [start $deck 10]
         }
         foreach {key deck} $batch channel $channels {
             dict set out $key [finish $channel $deck]

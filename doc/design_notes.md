@@ -42,7 +42,52 @@ kept its old value. The transient was lengthened to 170 ns, and each measured
 vector is preset to -1 and checked, so a missing edge now stops the run
 instead of reusing a stale figure.
 
+## Level shifter and counting
+
+### The level shifter lost every edge at slow_cold
+
+The first shifter was a plain cross-coupled pair with 0.5 um inputs and
+0.15 um PMOS loads. At ss, 1.14 V and -20 C an input at the 0.89 V rail could
+not overcome a load with its full gate drive, and the output stopped switching
+above 280 MHz. A PMOS in series with each load, gated by the same input, now
+limits the pull-up while that input is high. The input NMOS shrank to 0.35 um,
+so that the gate area on each ring tap (NMOS plus series PMOS) still equals
+the 0.5 um x 0.13 um dummy on the other stages.
+
+### The code was one high when C was high at the opening
+
+With count[0] taken as the gated level itself, the code is exact only when
+the gated level is low at the opening, which would add a spread of 2 LSB over
+random opening phases. count[0] is now the gated level XOR its level at the
+opening, which a second latch holds.
+
+### Opening and closing apertures about 45 ps early
+
+The first exact counter still counted a C edge 46 ps before OPEN and lost one
+42 ps before CLOSED, because both latches need about two inverter delays of
+setup and the opening latch sampled an already delayed level. Both latches now
+take C directly with their hold delayed by two inverters, and the ripple
+stages are released about 200 ps after the opening. counter_parity then gave
+no count error at tt, slow_cold and fast_hot.
+
+### Counter current over budget from its output wires
+
+count[0] switched at the C frequency into its 20 fF wire to the control, and
+the counter drew 30.6 uA at 440 MHz. The outputs are now NOR gates held low
+until CLOSED, and the counter draws about 12 uA at 440 MHz.
+
 ## Benches
+
+### Checks that failed on good circuits
+
+- The tff frequency sweep never ran, because `$f_mhz.e6` was read as a
+  variable name. The loop now runs over frequencies in hertz.
+- Levels preset to -1 and rejected below zero made tff_clear_ok fail on a
+  settled low node at -0.1 mV. Levels are now preset to -100 and rejected
+  below -10.
+- The whole-sensor bench reported done on the clock edge after done, so a run
+  ended as done rose had no report of it. The report is now made as done
+  rises.
 
 ### Corner parameters cannot be evaluated in .control
 
