@@ -8,7 +8,7 @@ NETLISTS := $(patsubst cells/%.sch,$(BUILD)/netlist/%.spice,$(CELLS))
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists rtl convert test own-tests signoff clean
+.PHONY: all netlists rtl convert corners test own-tests signoff clean
 
 all: netlists rtl
 
@@ -33,6 +33,12 @@ rtl: $(BUILD)/rtl/tsense_ctrl.vvp
 # ONE CONVERSION
 convert: netlists rtl
 	tclsh benches/convert.tcl
+
+# WHOLE SENSOR AT THE OUTER CORNERS
+# Hours of simulation, so kept out of CI. The figures land in build/corners.
+corners: netlists rtl
+	TSENSE_CORNERS=1 signoff sim signoff/tsense.toml transfer supply \
+	    --corner slow_cold,fast_hot --out build/corners
 
 # TESTS
 own-tests: netlists rtl

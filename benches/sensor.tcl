@@ -23,6 +23,13 @@ proc sensor::setting {} {
                 error "sensor: $name is not set, so this is not a signoff run"
             }
         }
+        # One whole-sensor conversion costs about 20 core-minutes, so the
+        # runs at slow_cold and fast_hot take hours and are made only by
+        # `make corners`. Elsewhere they fail here, and their rows stay on
+        # the pending list.
+        if {$env(SIGNOFF_CORNER) ne "tt" && ![info exists env(TSENSE_CORNERS)]} {
+            error "sensor: whole-sensor runs at $env(SIGNOFF_CORNER) are made only by make corners (TSENSE_CORNERS=1), so this corner has no figure here"
+        }
         return [dict create header $env(SIGNOFF_HEADER) netlist $env(SIGNOFF_NETLIST) \
             dir $env(SIGNOFF_DIR) temp $env(SIGNOFF_TEMP) corner $env(SIGNOFF_CORNER)]
     }

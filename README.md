@@ -26,7 +26,40 @@ term.
  clk, rst_n, en, start, trim_offset, trim_gain --> tsense_ctrl --> ready, busy, done, error, temp, raw
 ```
 
+## Results
+
 RESULTS_TABLE
+
+## Block results
+
+The block benches below come from schematic runs through `signoff sim` at each
+corner, before the whole-sensor runs. Each bench sweeps the temperatures that
+it names inside the deck, so every corner reaches both ends of the range.
+
+| figure | tt | slow_cold | fast_hot | budget |
+|---|---|---|---|---|
+| ring_pair: T_W at -20 / 125 C (ns) | 7.49 / 9.03 | 9.01 / 10.69 | 6.27 / 7.71 | |
+| ring_pair: T_C at -20 / 125 C (ns) | 3.88 / 3.39 | 6.31 / 5.26 | 2.49 / 2.27 | |
+| ring_pair: count slope (LSB/C) | 1.21 to 1.40 | 0.97 to 1.18 | 1.45 to 1.63 | 0.9 to 1.9 |
+| ring_pair: window, 128 T_W (us) | 0.96 to 1.16 | up to 1.37 | up to 0.99 | 1.6 |
+| ring_pair: ring current (uA) | 21.6 | 15.3 | 29.9 | 23 |
+| ring_pair: residual after trim and curvature term (C) | 0.35 | 0.73 | 0.25 | |
+| ldo_loop: phase margin, stopped / running (deg) | 60.4 / 58.6 | 61.8 / 54.8 | 59.0 / 62.6 | 45 |
+| ldo_loop: OTA DC gain (dB) | 30.5 | 28.4 | 30.3 | 30 (not met) |
+| ldo_psr: rail ripple from 50 mV at 10 MHz (mV) | 1.85 | 1.33 | 2.76 | 5 |
+| ldo_psr: rail shift from 1.14 to 1.26 V (mV) | 0.12 | 0.40 | 0.08 | 1.2 |
+| ldo_start: to 1 % / to 1 mV (us) | 2.00 / 2.61 | 2.21 / 2.74 | 1.97 / 2.73 | 10 / 4 |
+| counter_parity: odd / even codes, count errors | 9 / 7, 0 | 6 / 10, 0 | 7 / 9, 0 | at least 1 / 1, 0 |
+| counter_parity: counter current at 440 MHz (uA) | 12.1 | 11.0 | 16.0 | 20 |
+| window_len: W periods in the window | 128 | 128 | 128 | 128 |
+| tff_toggle: highest clean clock (MHz) | 1000 | 1000 | 1000 | 660 |
+
+window_len takes about 25 minutes a corner and is not part of CI. The whole
+sensor opens and closes its window in every transfer run, which covers it
+there. The LDO was also run at ff with 1.14 V and 125 C, and at ss and ff with
+the passives at the opposite corner. Its margin stayed at 53.5 deg or more and
+its ripple at 2.9 mV or less.
+
 
 ## Ports
 

@@ -187,3 +187,13 @@ Shorting the series resistor took the margin only to 44.9 deg at slow_cold
 and left 47.7 to 49.1 deg elsewhere, too close to the limit to be a dependable
 fault. The planted fault is now Cc returned to VSS instead of VRING, which
 leaves 1.8 to 5.4 deg at every corner.
+
+## Open
+
+### Operating point lost in the supply bench at fast_hot (open)
+
+In the CI run the 1.20 V run of the supply bench at fast_hot (ff, 25 C) stopped
+at its initial point with too small a timestep, every node nan, so
+supply_shift has no figure at that corner and stays on the pending list. A
+2 ns trial of the same deck converged with rshunt 1e12 (the aid the LDO decks
+already use) and with reltol 1e-4. Neither has been run on the bench yet.
