@@ -83,10 +83,17 @@ proc sensor::bits {value width} {
     return [join $out " "]
 }
 
-proc sensor::count_nets {prefix} {
+# Count nets with the top bit first, as the control's input vector takes
+# them, or with bit 0 first (-ascending), as the core's pins are ordered.
+proc sensor::count_nets {prefix {order ""}} {
     set out {}
     for {set bit 11} {$bit >= 0} {incr bit -1} {
         lappend out $prefix$bit
+    }
+    if {$order eq "-ascending"} {
+        set out [lreverse $out]
+    } elseif {$order ne ""} {
+        error "sensor::count_nets: unknown order $order"
     }
     return [join $out " "]
 }
@@ -162,7 +169,7 @@ VIBIAS ibias_source ibias 0
 
 * CORE
 XCORE vdd 0 vref ibias ldo_en_core ring_en_core clr_core arm_core stop
-+ [count_nets count] ovf tsense_core
++ [count_nets count -ascending] ovf tsense_core
 
 * CONTROL INPUTS THROUGH KIT BUFFERS
 * The user's drivers have a supply of their own, kept out of the macro's current.

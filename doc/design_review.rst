@@ -88,7 +88,11 @@ exists.
      - high
      - One sensor per process, a settled start, the compact tff in every
        counting stage, and the cost measured before the benches were fixed.
-     - README (measured cost of a conversion and of every bench)
+       The measured cost (about 20 core-minutes a conversion) still breaks
+       the budget, so CI runs the whole sensor at tt only and `make corners`
+       runs the outer corners; their rows stay pending.
+     - README (measured cost of a conversion and of every bench);
+       doc/design_notes.md
    * - DR11
      - A free-running control of kit flip-flops costs about 77 uA, so the
        macro draws about 140 uA.

@@ -61,6 +61,30 @@ the passives at the opposite corner. Its margin stayed at 53.5 deg or more and
 its ripple at 2.9 mV or less.
 
 
+## Cost of a conversion
+
+The whole core holds 695 MOS devices, 600 of them in the window and the
+counter (19 tff cells). One conversion-equivalent is a settled start at 25 MHz,
+ready after 16 cycles and one window, about 1.9 us of transient.
+
+| run | simulated | result |
+|---|---|---|
+| `make convert`, tt, 25 C, reltol 1e-3, with the control in Icarus | 1.95 us to done | 18 min 22 s of CPU, on a machine with a load of about 8 |
+| core alone, tt, window armed at 160 ns, reltol 1e-4 | 1.3 us | 708 s, code 545 |
+| core alone, same run at reltol 1e-3 | 1.3 us | 435 s, code 543 |
+| deck of `make convert`, first 100 ns (rings stopped), 50 ps step cap | 100 ns | 2386 accepted points, 66 s |
+
+The first `make convert` run above stopped at done but lost its report line,
+which is how the missing report was found, so it gave no code. A conversion
+therefore costs about 20 core-minutes, and the planned benches at three
+corners (about 35 conversion-equivalents and the 8.6 us power-up sequence)
+need several core-hours, far over the 60 minutes that CI may take on 8 cores.
+CI runs the whole sensor at tt only. `make corners` runs the transfer and
+supply benches at slow_cold and fast_hot, and until it has completed, their
+rows stay on the pending list.
+
+BENCH_TIMES
+
 ## Ports
 
 | port | direction | description |

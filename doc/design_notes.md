@@ -89,6 +89,16 @@ until CLOSED, and the counter draws about 12 uA at 440 MHz.
   ended as done rose had no report of it. The report is now made as done
   rises.
 
+### Count bus reversed between the core and the control
+
+The whole-sensor deck wired the core's COUNT0 to COUNT11 pins to nets named
+from bit 11 down, while the control's input vector took the same names top bit
+first, so every raw code reached the control with its 12 count bits reversed.
+The CI run on the commit before the fix showed it: raw 1400 at tt and -20 C,
+where the ring pair predicts about 493, is 490 with its bits reversed. The
+core's pins now get the nets in ascending order. That CI run was not repeated
+after the fix.
+
 ### Corner parameters cannot be evaluated in .control
 
 `{vref}` and `{vdd}` in a .control block are not evaluated by ngspice, so a
@@ -197,3 +207,15 @@ at its initial point with too small a timestep, every node nan, so
 supply_shift has no figure at that corner and stays on the pending list. A
 2 ns trial of the same deck converged with rshunt 1e12 (the aid the LDO decks
 already use) and with reltol 1e-4. Neither has been run on the bench yet.
+
+### CI could not hold the whole sensor at three corners (DR10, open)
+
+After the cuts above, a conversion still costs about 20 core-minutes. The
+first CI run with every whole-sensor bench at every corner started 34 ngspice
+processes on 8 cores. After 35 minutes the transfer runs had simulated 0.5 to
+0.9 us of their 2 us, so the run would have taken well over two hours. CI now
+runs the whole sensor at tt only, and `make corners` runs transfer and supply
+at slow_cold and fast_hot. Their rows (conversion_time, resolution, trim2_error,
+function_corners and supply_shift) stay on the pending list until those runs
+complete. The next cut is the device count: the window and the counter hold
+600 of the 695 devices, and every device is evaluated at every step.
