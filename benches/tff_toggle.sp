@@ -161,10 +161,11 @@ echo "tff_hold_ok = $&hold_ok"
 echo "tff_idd_ua = $&idd_ua"
 
 * FREQUENCY SWEEP
-let max_mhz = 0
-let failed = 0
+* Each run makes a new plot, so the sweep's state is kept in shell variables.
+set max_mhz = 0
+set sweep_done = 0
 foreach f_hz 1000e6 1400e6 2000e6 2800e6 4000e6
-  if failed = 0
+  if $sweep_done = 0
     alterparam fck = $f_hz
     alterparam cycles = 30
     alterparam thold = 5n
@@ -188,12 +189,13 @@ foreach f_hz 1000e6 1400e6 2000e6 2800e6 4000e6
       let k = k + 1
     end
     if pass = 1
-      let max_mhz = $f_hz / 1e6
+      let mhz = $f_hz / 1e6
+      set max_mhz = "$&mhz"
     else
-      let failed = 1
+      set sweep_done = 1
     end
   end
 end
-echo "tff_max_mhz = $&max_mhz"
+echo "tff_max_mhz = $max_mhz"
 .endc
 .end

@@ -28,7 +28,35 @@ term.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from schematic netlists (no block is drawn yet) and
+from the CI run of commit 5d033bc, `signoff run signoff/tsense.toml`, unless a
+line says otherwise. In that run the whole-sensor deck wired the count bus to
+the control in reverse bit order (fixed in the next commit, and that run was
+not repeated). The whole-sensor codes below were therefore read from the run's
+logs with their 12 count bits put back in order, and the trim figures were
+recomputed from those codes by the product's own procedures
+(`measure::transfer`). signoff itself judged the reversed codes.
+
+| row | limit | tt | slow_cold | fast_hot | source |
+|---|---|---|---|---|---|
+| raw code at -20 / 25 / 60 / 100 / 125 C | | 490 / 543 / 587 / 640 / 674 | not run in CI | not run in CI | transfer, bits reordered |
+| conversion_time (us) | 2.0 | 1.40 | not run in CI | not run in CI | transfer |
+| resolution (C/LSB) | 0.5 to 1.2 | 0.74 to 0.85 | not run in CI | not run in CI | transfer, bits reordered |
+| trim2_error (C) | 2.5 (stretch 1.5) | 1.0 | not run in CI | not run in CI | transfer, recomputed |
+| trim1_error (C), stretch | 3.0 | 2.0 | not run in CI | not run in CI | transfer, recomputed |
+| supply_shift (C) | 3.0 | 1.55 (542 / 543 / 544 at 1.14 / 1.20 / 1.26 V) | not run in CI | not run in CI | supply, bits reordered |
+| ripple_spread (LSB) | 2 | 0 (six phases, all 543) | | | ripple |
+| function_typical (LSB) | 1 | 0 (both 543, each done 1170 ns into its 2 us slot) | | | sequence |
+| supply_current (uA) | 100 | transistors only: 45.9; control not counted | | | sequence, pending |
+| ldo_stability (deg) | 45 | 58.6 | 54.8 | 59.0 | ldo_loop |
+| ldo_startup (us) | 10 | 2.00 | 2.21 | 1.97 | ldo_start |
+| rail within 1 mV before ready (us) | 4 | 2.61 | 2.74 | 2.73 | ldo_start |
+| model_agreement, trim cover, logic and flow rows | | not built | | | pending |
+
+The planted fault ldo_miller_to_vss (Miller capacitor returned to VSS) takes
+the phase margin to 1.8 to 5.4 deg at every corner, measured with the patch
+applied to a copy before CI. The whole list of open items is signoff/pending,
+which CI prints.
 
 ## Block results
 
@@ -52,7 +80,12 @@ it names inside the deck, so every corner reaches both ends of the range.
 | counter_parity: odd / even codes, count errors | 9 / 7, 0 | 6 / 10, 0 | 7 / 9, 0 | at least 1 / 1, 0 |
 | counter_parity: counter current at 440 MHz (uA) | 12.1 | 11.0 | 16.0 | 20 |
 | window_len: W periods in the window | 128 | 128 | 128 | 128 |
-| tff_toggle: highest clean clock (MHz) | 1000 | 1000 | 1000 | 660 |
+| tff_toggle: highest clean clock (MHz) | 2800 | not rerun | not rerun | 660 |
+
+The tff figure at tt comes from `signoff sim signoff/tsense.toml tff_toggle
+--corner tt` after the sweep was fixed. Before the fix the sweep stopped at its
+first step (1000 MHz) at every corner, so the other corners have no valid
+figure yet.
 
 window_len takes about 25 minutes a corner and is not part of CI. The whole
 sensor opens and closes its window in every transfer run, which covers it
@@ -69,21 +102,42 @@ ready after 16 cycles and one window, about 1.9 us of transient.
 
 | run | simulated | result |
 |---|---|---|
-| `make convert`, tt, 25 C, reltol 1e-3, with the control in Icarus | 1.95 us to done | 18 min 22 s of CPU, on a machine with a load of about 8 |
+| `make convert` on commit 75f8681, tt, 25 C, reltol 1e-3, with the control in Icarus | 2.02 us to done | raw 543, 58181 accepted points, 28 min 23 s of CPU beside the CI run |
+| an earlier `make convert` run, same deck | 1.95 us to done | 18 min 22 s of CPU, on a machine with a load of about 8 |
 | core alone, tt, window armed at 160 ns, reltol 1e-4 | 1.3 us | 708 s, code 545 |
 | core alone, same run at reltol 1e-3 | 1.3 us | 435 s, code 543 |
 | deck of `make convert`, first 100 ns (rings stopped), 50 ps step cap | 100 ns | 2386 accepted points, 66 s |
 
-The first `make convert` run above stopped at done but lost its report line,
-which is how the missing report was found, so it gave no code. A conversion
-therefore costs about 20 core-minutes, and the planned benches at three
+The earlier run stopped at done but lost its report line, which is how the
+missing report was found, so it gave no code. A conversion therefore costs 20
+to 30 core-minutes, and the planned benches at three
 corners (about 35 conversion-equivalents and the 8.6 us power-up sequence)
 need several core-hours, far over the 60 minutes that CI may take on 8 cores.
 CI runs the whole sensor at tt only. `make corners` runs the transfer and
 supply benches at slow_cold and fast_hot, and until it has completed, their
 rows stay on the pending list.
 
-BENCH_TIMES
+Wall time of each bench in the CI run of commit 5d033bc (8 cores, all benches
+started together, whole-sensor processes niced so that the sequence keeps a
+core). The whole `signoff run` took 80 minutes (4791 s for the spec group),
+and the fault run took 74 s after it.
+
+| bench | tt (min) | slow_cold (min) | fast_hot (min) |
+|---|---|---|---|
+| ring_pair | 1.7 | 1.7 | 1.9 |
+| ldo_loop | 0.8 | 0.9 | 1.0 |
+| ldo_psr | 0.5 | 0.5 | 0.5 |
+| ldo_start | 4.9 | 2.8 | 6.8 |
+| counter_parity | 3.6 | 3.5 | 3.3 |
+| tff_toggle | 4.2 | 4.2 | 4.5 |
+| transfer (5 processes) | 61.9 | not run in CI | not run in CI |
+| supply (4 processes) | 60.3 | not run in CI | not run in CI |
+| ripple (6 processes) | 62.0 | | |
+| sequence (1 process, 8.6 us) | 79.8 | | |
+
+The 80 minutes are over the 60 minutes that the plan allows for CI, because
+the sequence bench alone takes that long. This is open in
+doc/design_notes.md.
 
 ## Ports
 

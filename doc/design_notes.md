@@ -89,6 +89,14 @@ until CLOSED, and the counter draws about 12 uA at 440 MHz.
   ended as done rose had no report of it. The report is now made as done
   rises.
 
+### tff sweep state lost between runs
+
+The tff frequency sweep kept its state in vectors, which live in the plot of
+the run that made them. Each `reset` and `run` of the sweep makes a new plot,
+so from the second step on the loop read an unknown vector, ngspice warned,
+and signoff voided every tff_toggle run in CI. The printed 1000 MHz was only
+the first step. The sweep now keeps its state in shell variables.
+
 ### Count bus reversed between the core and the control
 
 The whole-sensor deck wired the core's COUNT0 to COUNT11 pins to nets named
@@ -217,5 +225,7 @@ processes on 8 cores. After 35 minutes the transfer runs had simulated 0.5 to
 runs the whole sensor at tt only, and `make corners` runs transfer and supply
 at slow_cold and fast_hot. Their rows (conversion_time, resolution, trim2_error,
 function_corners and supply_shift) stay on the pending list until those runs
-complete. The next cut is the device count: the window and the counter hold
+complete. With the whole sensor at tt only, the CI run still took 80 minutes,
+because the power-up sequence bench (8.6 us) alone runs that long. The next
+cut is the device count: the window and the counter hold
 600 of the 695 devices, and every device is evaluated at every step.
