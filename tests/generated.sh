@@ -20,21 +20,22 @@ compare() {
     fi
 }
 
-if tclsh cells/rings.tcl "$out"; then
-    compare cells/ring_ref.sch "$out/ring_ref.sch"
-    compare cells/ring_sense.sch "$out/ring_sense.sch"
-else
-    echo "FAIL cells/rings.tcl did not run"
-    failed=$((failed + 1))
-fi
+# generator, then the cells that it writes
+check() {
+    generator=$1
+    shift
+    if ! tclsh "$generator" "$out"; then
+        echo "FAIL $generator did not run"
+        failed=$((failed + 1))
+        return
+    fi
+    for cell in "$@"; do
+        compare "cells/$cell.sch" "$out/$cell.sch"
+    done
+}
 
-if tclsh cells/ldo.tcl "$out"; then
-    compare cells/ota5t.sch "$out/ota5t.sch"
-    compare cells/ldo_pass.sch "$out/ldo_pass.sch"
-else
-    echo "FAIL cells/ldo.tcl did not run"
-    failed=$((failed + 1))
-fi
+check cells/rings.tcl ring_ref ring_sense
+check cells/ldo.tcl ota5t ldo_pass
 
 echo "$passed passed, $failed failed"
 [ "$failed" -eq 0 ]
