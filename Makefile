@@ -8,7 +8,7 @@ NETLISTS := $(patsubst cells/%.sch,$(BUILD)/netlist/%.spice,$(CELLS))
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists rtl convert corners test own-tests signoff clean
+.PHONY: all netlists rtl convert nominal accuracy test own-tests signoff clean
 
 all: netlists rtl
 
@@ -31,14 +31,25 @@ $(BUILD)/rtl/tsense_ctrl.vvp: rtl/tsense_ctrl.sv $(wildcard rtl/tsense_ctrl_cosi
 rtl: $(BUILD)/rtl/tsense_ctrl.vvp
 
 # ONE CONVERSION
+# tt and 25 C in the logic view, run in build/convert. VIEW=transistor puts
+# the window and counter wholly on transistors.
+VIEW ?= logic
 convert: netlists rtl
-	tclsh benches/convert.tcl
+	tclsh benches/convert.tcl $(VIEW)
 
-# WHOLE SENSOR AT THE OUTER CORNERS
-# Hours of simulation, so kept out of CI. The figures land in build/corners.
-corners: netlists rtl
-	TSENSE_CORNERS=1 signoff sim signoff/tsense.toml transfer supply \
-	    --corner slow_cold,fast_hot --out build/corners
+# CURVATURE FIT
+# The ring pair at each process corner and with the passives opposite to the
+# transistors, through a configuration of its own (trim/corners.toml).
+nominal: netlists
+	signoff sim trim/corners.toml ring_pair -j 2 \
+	    --corner tt,ss_wcs,ff_bcs,ss_bcs,ff_wcs,sf,fs --out build/curve/runs
+	tclsh trim/fit_nominal.tcl build/curve/runs/spec/ring_pair/*/run.log
+
+# INTEGRATION ACCURACY OF THE RING PAIR
+# 23 runs of the ring pair, two at a time, about 32 CPU-minutes, so kept out
+# of CI. The runs land in build/accuracy.
+accuracy: netlists
+	tclsh benches/ring_accuracy.tcl
 
 # TESTS
 own-tests: netlists rtl

@@ -23,14 +23,14 @@ CRING vring 0 30f
 
 .control
 set num_threads=1
-tran 0.1n 6u
+tran 0.1n 4.5u
 
 let t_en = -1
 let v_end = -1
 let v_before = -1
 meas tran t_en when v(ldo_en)=vhalf rise=1
-meas tran v_end avg v(vring) from=5.5u to=6u
-meas tran v_before avg v(vring) from=5u to=5.5u
+meas tran v_end avg v(vring) from=4u to=4.5u
+meas tran v_before avg v(vring) from=3.5u to=4u
 if (t_en <= 0 | v_end <= 0 | v_before <= 0)
   echo "ldo_start: enable or rail not measured"
   quit 1
@@ -73,7 +73,7 @@ let settle_pct = settle[0]
 let settle_mv = settle[1]
 let rail_mv = v_end * 1000
 let gate_min = -1
-meas tran gate_min min v(XLDO.GATE) from=150n to=6u
+meas tran gate_min min v(XLDO.GATE) from=150n to=4.5u
 echo "settle_us = $&settle_pct"
 echo "settle_1mv_us = $&settle_mv"
 echo "rail_final_mv = $&rail_mv"

@@ -43,8 +43,9 @@ proc measure::conversion_us {conversion clock_ns} {
 
 # TRANSFER
 # results: temperature -> list of conversions. Temperatures 25 and 100 carry
-# the trim readings, as means of their conversions.
-proc measure::transfer {results clock_ns gain_nominal c2_per_c} {
+# the trim readings, as means of their conversions. The one-point trim takes
+# the given nominal gain and curve words.
+proc measure::transfer {results clock_ns gain_nominal curve_nominal} {
     set temps [lsort -real [dict keys $results]]
     foreach needed {25 100} {
         measure::require measure::transfer {$needed in $temps} "no conversions at $needed C"
@@ -82,27 +83,27 @@ proc measure::transfer {results clock_ns gain_nominal c2_per_c} {
     set r1 [mean [raws [dict get $results 25]]]
     set r2 [mean [raws [dict get $results 100]]]
     lappend figures raw_25 $r1 raw_100 $r2
-    set c2_word [tsense::c2_word $c2_per_c]
     if {[catch {tsense::trim2 $r1 $r2} words]} {
         puts stderr "measure::transfer: two-point trim refused: $words"
         return $figures
     }
-    lappend figures trim_gain_word [dict get $words gain] trim_offset_word [dict get $words offset]
-    lappend figures trim2_error_c [format %.3f [worst_error $results $words $c2_word]]
+    lappend figures trim_gain_word [dict get $words gain] trim_offset_word [dict get $words offset] \
+        trim_curve_word [dict get $words curve]
+    lappend figures trim2_error_c [format %.3f [worst_error $results $words]]
 
-    if {[catch {tsense::trim1 $r1 $gain_nominal} words]} {
+    if {[catch {tsense::trim1 $r1 $gain_nominal $curve_nominal} words]} {
         puts stderr "measure::transfer: one-point trim refused: $words"
         return $figures
     }
-    lappend figures trim1_error_c [format %.3f [worst_error $results $words $c2_word]]
+    lappend figures trim1_error_c [format %.3f [worst_error $results $words]]
     return $figures
 }
 
-proc measure::worst_error {results words c2_word} {
+proc measure::worst_error {results words} {
     set worst 0.0
     foreach temp [dict keys $results] {
         foreach raw [raws [dict get $results $temp]] {
-            set reading [tsense::correct $raw [dict get $words offset] [dict get $words gain] $c2_word]
+            set reading [tsense::correct $raw [dict get $words offset] [dict get $words gain] [dict get $words curve]]
             set worst [expr {max($worst, abs($reading - $temp))}]
         }
     }

@@ -1,15 +1,25 @@
-# Whole-sensor decks: tsense_core with the product control in Icarus, one sensor per ngspice process.
+# Whole-sensor runs of benches/tsense.cir, one sensor per ngspice process and one folder a run.
 
 namespace eval sensor {
     variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable deck [file join $root benches tsense.cir]
 
     # Bench values the specification leaves to the user of the macro
     variable clock_ns 40.0          ;# 25 MHz, the slowest clock allowed
-    variable settled_ready 16       ;# ready cycles when the rail starts settled
+    variable settled_ready_ns 640   ;# en to ready for a settled start, unless -settle_ns
     variable product_ready 200
-    variable trim_offset 2000
-    variable trim_gain 400
+    variable step_ps 50             ;# step cap, from the integration record
+    variable made {}                ;# images and view netlists of this bench
+
+    # Lines of an ngspice log that void a run
+    variable failures {
+        {(?n)^\s*Error\b.*$}
+        {(?n)^.*[Tt]imestep too small.*$}
+        {(?n)^.*simulation\(s\) aborted.*$}
+    }
 }
+
+source [file join $sensor::root benches views.tcl]
 
 # SETTING
 # Under signoff the header and netlist come from the run. Alone (make convert)
@@ -22,13 +32,6 @@ proc sensor::setting {} {
             if {![info exists env($name)]} {
                 error "sensor: $name is not set, so this is not a signoff run"
             }
-        }
-        # One whole-sensor conversion costs about 20 core-minutes, so the
-        # runs at slow_cold and fast_hot take hours and are made only by
-        # `make corners`. Elsewhere they fail here, and their rows stay on
-        # the pending list.
-        if {$env(SIGNOFF_CORNER) ne "tt" && ![info exists env(TSENSE_CORNERS)]} {
-            error "sensor: whole-sensor runs at $env(SIGNOFF_CORNER) are made only by make corners (TSENSE_CORNERS=1), so this corner has no figure here"
         }
         return [dict create header $env(SIGNOFF_HEADER) netlist $env(SIGNOFF_NETLIST) \
             dir $env(SIGNOFF_DIR) temp $env(SIGNOFF_TEMP) corner $env(SIGNOFF_CORNER)]
@@ -62,188 +65,147 @@ proc sensor::setting {} {
 }
 
 # CONTROL IMAGE
-# The product control, compiled with the bench wrapper that reports conversions.
-proc sensor::control {dir ready c2_q} {
+# The product control inside the bench wrapper that reports conversions,
+# compiled once a bench folder for each ready count.
+proc sensor::control {dir ready} {
     variable root
+    variable made
     set image [file join $dir control_$ready.vvp]
-    set command [list iverilog -g2012 -o $image \
-        -Ptsense_monitor.READY_CYCLES=$ready -Ptsense_monitor.C2_Q=$c2_q \
+    if {$image in $made} {
+        return $image
+    }
+    set command [list iverilog -g2012 -o $image -Ptsense_monitor.READY_CYCLES=$ready \
         [file join $root rtl tsense_ctrl.sv] [file join $root benches tsense_monitor.sv]]
     if {[catch {exec {*}$command 2>@1} message]} {
         error "sensor: the control does not compile: $message"
     }
+    lappend made $image
     return $image
 }
 
-proc sensor::bits {value width} {
-    set out {}
-    for {set bit [expr {$width - 1}]} {$bit >= 0} {incr bit -1} {
-        lappend out [expr {($value >> $bit) & 1 ? "one" : "zero"}]
+# Cell netlist of a view, written once a bench folder
+proc sensor::cells {setting view} {
+    variable made
+    set path [file join [dict get $setting dir] cells_$view.spice]
+    if {$path ni $made} {
+        views::netlist [dict get $setting netlist] $path $view
+        lappend made $path
     }
-    return [join $out " "]
-}
-
-# Count nets with the top bit first, as the control's input vector takes
-# them, or with bit 0 first (-ascending), as the core's pins are ordered.
-proc sensor::count_nets {prefix {order ""}} {
-    set out {}
-    for {set bit 11} {$bit >= 0} {incr bit -1} {
-        lappend out $prefix$bit
-    }
-    if {$order eq "-ascending"} {
-        set out [lreverse $out]
-    } elseif {$order ne ""} {
-        error "sensor::count_nets: unknown order $order"
-    }
-    return [join $out " "]
-}
-
-# DECK
-# Options:
-#   -temp C            die temperature (default: the corner's)
-#   -supply TEXT       the VDD source's value (default {vdd})
-#   -starts LIST       start pulses as {rise_ns fall_ns ...}
-#   -en_ns T           en rises (default 40)
-#   -settled 0|1       1: the rail starts settled with the rings stopped
-#   -stop_ns T         end of the run
-#   -clock_ns T        clock period (default 40, the slowest clock)
-#   -c2_q N            curvature word of the control
-#   -save LIST         extra nodes to keep
-#   -measure TEXT      .control lines run after the transient
-#   -halt 0|1          1: end the transient when done first rises
-proc sensor::deck {name args} {
-    variable clock_ns
-    variable settled_ready
-    variable product_ready
-    variable trim_offset
-    variable trim_gain
-    variable root
-
-    set setting [setting]
-    set options [dict merge [dict create -temp [dict get $setting temp] -supply "{vdd}" \
-        -starts {} -en_ns 40 -settled 1 -stop_ns 3000 -clock_ns $clock_ns -c2_q 0 -save {} -measure "" -halt 0] $args]
-    foreach key [dict keys $options] {
-        if {$key ni {-temp -supply -starts -en_ns -settled -stop_ns -clock_ns -c2_q -save -measure -halt}} {
-            error "sensor::deck: unknown option $key"
-        }
-    }
-    dict with options {}
-    set period ${-clock_ns}
-    set starts ${-starts}
-    if {[llength $starts] % 2} {
-        error "sensor::deck: -starts takes pairs of rise and fall times"
-    }
-
-    set dir [dict get $setting dir]
-    set ready [expr {${-settled} ? $settled_ready : $product_ready}]
-    set image [control $dir $ready ${-c2_q}]
-    set half [expr {$period / 2.0}]
-    set stdcells $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-
-    set start_pwl "0 0"
-    foreach {rise fall} $starts {
-        append start_pwl " ${rise}n 0 [expr {$rise + 0.2}]n {vdd} ${fall}n {vdd} [expr {$fall + 0.2}]n 0"
-    }
-    set preset_pwl [expr {${-settled} ? "0 {vdd} [expr {${-en_ns} + 2 * $period}]n {vdd} [expr {${-en_ns} + 2 * $period + 0.2}]n 0" : "0 0"}]
-
-    set deck "$name, tsense_core with its control at [set -temp] C
-.include [dict get $setting header]
-.include [dict get $setting netlist]
-.include $stdcells
-.include $root/spice/ldo.spice
-.include $root/spice/window.spice
-.include $root/spice/counter.spice
-.include $root/spice/wires.spice
-.include $root/spice/tsense_core.spice
-
-* SUPPLY, REFERENCE AND BIAS
-* A source impedance on each, as on the die.
-VSUP vdd_source 0 ${-supply}
-RSUP vdd_source vdd_feed 1
-LSUP vdd_feed vdd 1n
-VREF vref_source 0 {vref}
-RREF vref_source vref 2k
-IBIAS 0 ibias_source {ibias}
-RBIAS ibias_source 0 10meg
-VIBIAS ibias_source ibias 0
-
-* CORE
-XCORE vdd 0 vref ibias ldo_en_core ring_en_core clr_core arm_core stop
-+ [count_nets count -ascending] ovf tsense_core
-
-* CONTROL INPUTS THROUGH KIT BUFFERS
-* The user's drivers have a supply of their own, kept out of the macro's current.
-VBENCH vdd_bench 0 {vdd}
-VCLK clk_source 0 pulse(0 {vdd} ${half}n 0.2n 0.2n [expr {$half - 0.2}]n ${period}n)
-VRST rst_source 0 pwl(0 0 20n 0 20.2n {vdd})
-VEN en_source 0 pwl(0 0 ${-en_ns}n 0 [expr {${-en_ns} + 0.2}]n {vdd})
-VSTART start_source 0 pwl($start_pwl)
-XBCLK clk_pin clk_source vdd_bench 0 sg13g2_buf_1
-XBRST rst_pin rst_source vdd_bench 0 sg13g2_buf_1
-XBEN en_pin en_source vdd_bench 0 sg13g2_buf_1
-XBSTART start_pin start_source vdd_bench 0 sg13g2_buf_1
-AIN \[clk_pin rst_pin en_pin start_pin stop [count_nets count] ovf\]
-+ \[clk rst_n en start stop_d [count_nets count_d] ovf_d\] to_digital
-.model to_digital adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
-
-* CONTROL
-AONE one pullup
-AZERO zero pulldown
-.model pullup d_pullup load=0
-.model pulldown d_pulldown load=0
-ACONTROL \[clk rst_n en start [bits $trim_offset 14] [bits $trim_gain 11]
-+ stop_d [count_nets count_d] ovf_d\]
-+ \[ready busy done error t8 t7 t6 t5 t4 t3 t2 t1 t0
-+ r12 r11 r10 r9 r8 r7 r6 r5 r4 r3 r2 r1 r0 ldo_en ring_en clr arm\] control
-.model control d_cosim simulation=\"ivlng\" sim_args=\[\"$image\"\] delay=50p
-
-* CONTROL OUTPUTS TO THE CORE
-* Until the control enables the rail, the preset holds the LDO on with the
-* rings stopped, so a settled start needs no power-up.
-AOUT \[ldo_en ring_en clr arm done\] \[ldo_en_a ring_en_a clr_a arm_a done_a\] to_analog
-.model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=100p t_fall=100p
-VPRESET preset_source 0 pwl($preset_pwl)
-XOLDO ldo_en_core ldo_en_a preset_source vdd 0 sg13g2_or2_1
-XBRING ring_en_core ring_en_a vdd 0 sg13g2_buf_1
-XBCLR clr_core clr_a vdd 0 sg13g2_buf_1
-XBARM arm_core arm_a vdd 0 sg13g2_buf_1
-
-.save v(xcore.vring) i(VSUP) i(VIBIAS) v(stop) v(clr_core) v(done_a) v(start_source) [join ${-save} " "]
-
-.control
-set num_threads=1
-option temp=${-temp}
-* The control's XSPICE devices make ngspice drop trtol to 1 for the whole
-* circuit. xtrtol puts back the default of 7 that every block bench runs at.
-set xtrtol=7
-* reltol 1e-3 in place of the configuration's 1e-4 saves a third of the run;
-* at tt and 25 C it moved the count by 2 of 545 and the window end by 0.4 ns.
-option reltol=1e-3
-[expr {${-halt} ? "stop when v(done_a) > 0.5" : "*"}]
-* Keep the 50 ps step cap. With a 100 ps cap the count at tt and 25 C fell
-* from 543 to 533, and with 200 ps the run stopped where the rings start.
-tran 50p ${-stop_ns}n
-${-measure}
-.endc
-.end
-"
-    set path [file join $dir $name.cir]
-    set file [open $path w]
-    puts -nonewline $file $deck
-    close $file
     return $path
 }
 
+# Levels above the cells. In the logic view the counter's output drivers take
+# their logic view too.
+proc sensor::levels {setting view} {
+    variable root
+    variable made
+    set out {}
+    foreach level {ldo window counter wires tsense_core} {
+        set path [file join $root spice $level.spice]
+        if {$level eq "counter" && $view eq "logic"} {
+            set path [file join [dict get $setting dir] counter_logic.spice]
+            if {$path ni $made} {
+                views::netlist [file join $root spice counter.spice] $path logic counter_out
+                lappend made $path
+            }
+        }
+        lappend out $path
+    }
+    return $out
+}
+
+# RUN FOLDER
+# Writes NAME/run.spice beside the bench's other runs and returns the folder.
+# Options:
+#   -temp C            die temperature (default: the corner's)
+#   -supply V          VDD (default the corner's {vdd})
+#   -ripple V          amplitude of a 10 MHz sine on VDD
+#   -ripple_phase DEG  its phase at time zero
+#   -start_at T        first rise of start, ns
+#   -start_width T     start held high, ns (default: to the end, back to back)
+#   -start_period T    start repeats, ns
+#   -conversions N     the run stops at the N-th done
+#   -en_ns T           en rises (default 40)
+#   -settled 0|1       1: the rail starts settled with the rings stopped
+#   -settle_ns T       with a settled start, en to ready (default 640)
+#   -stop_ns T         longest run
+#   -clock_ns T        clock period (default 40, the slowest clock)
+#   -view NAME         logic (tff in its logic view) or transistor
+proc sensor::prepare {name args} {
+    variable clock_ns
+    variable settled_ready_ns
+    variable product_ready
+    variable step_ps
+
+    set setting [setting]
+    set defaults [dict create -temp [dict get $setting temp] -supply "" -ripple 0 -ripple_phase 0 \
+        -start_at 300 -start_width "" -start_period "" -conversions 1 -en_ns 40 -settled 1 \
+        -stop_ns 3000 -clock_ns $clock_ns -view logic -settle_ns $settled_ready_ns]
+    foreach key [dict keys $args] {
+        if {![dict exists $defaults $key]} {
+            error "sensor::prepare: unknown option $key"
+        }
+    }
+    set options [dict merge $defaults $args]
+    dict with options {}
+    foreach key {-temp -ripple -ripple_phase -start_at -en_ns -stop_ns -clock_ns -settle_ns} {
+        if {![string is double -strict [dict get $options $key]]} {
+            error "sensor::prepare: $key takes a number, got \"[dict get $options $key]\""
+        }
+    }
+    if {![string is integer -strict ${-conversions}] || ${-conversions} < 1} {
+        error "sensor::prepare: -conversions takes a count of at least 1, got \"${-conversions}\""
+    }
+    if {${-settled} ni {0 1}} {
+        error "sensor::prepare: -settled takes 0 or 1, got \"${-settled}\""
+    }
+    set supply [expr {${-supply} eq "" ? "{vdd}" : ${-supply}}]
+    if {$supply ne "{vdd}" && ![string is double -strict $supply]} {
+        error "sensor::prepare: -supply takes volts, got \"$supply\""
+    }
+    set width [expr {${-start_width} eq "" ? ${-stop_ns} : ${-start_width}}]
+    set period [expr {${-start_period} eq "" ? 2 * ${-stop_ns} : ${-start_period}}]
+
+    set folder [file join [dict get $setting dir] $name]
+    file mkdir $folder
+    # With a settled start the rings still start at en, where the dummy load
+    # hands the rail over to them. The rail steps by up to 30 mV at the outer
+    # corners and settles over about 2 us, so the wait is the caller's.
+    set ready [expr {${-settled} ? int(ceil(${-settle_ns} / ${-clock_ns})) : $product_ready}]
+    set image [control [dict get $setting dir] $ready]
+    set cells [cells $setting ${-view}]
+    set levels [levels $setting ${-view}]
+
+    set file [open [file join $folder run.spice] w]
+    puts $file "* $name: [dict get $setting corner], ${-view} view, written by benches/sensor.tcl"
+    puts $file ".include [dict get $setting header]"
+    puts $file ".include $cells"
+    foreach level $levels {
+        puts $file ".include $level"
+    }
+    puts $file ".include $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+    puts $file ".model control d_cosim simulation=\"ivlng\" sim_args=\[\"$image\" \"+conversions=${-conversions}\"\] delay=50p"
+    puts $file ".param vsup=$supply ripple=${-ripple} ripple_phase=${-ripple_phase}"
+    puts $file ".param tclk=${-clock_ns}n en_at=${-en_ns}n settled=${-settled}"
+    puts $file ".param start_at=${-start_at}n start_width=${width}n start_period=${period}n"
+    puts $file ".param run_temp=${-temp} run_stop=${-stop_ns}n run_step=${step_ps}p"
+    close $file
+    spiceinit $folder
+    return $folder
+}
+
 # RUN
-# One ngspice process, one thread, its output in a log beside the deck.
-# Runs started together are niced, so that a lone long run (the sequence
-# bench) keeps a whole core while the others share the rest.
-proc sensor::start {deck {niceness 0}} {
-    set dir [file dirname [file normalize $deck]]
-    spiceinit $dir
-    set log [file rootname $deck].log
-    set script {cd "$1" && nice -n "$4" ngspice -b "$2" > "$3" 2>&1; echo "exit $?"}
-    return [open |[list sh -c $script sh $dir [file normalize $deck] [file normalize $log] $niceness] r]
+# One ngspice process, one thread, its output in run.log of the run folder.
+# Runs started together are niced, so that a lone long run keeps a whole core
+# while the others share the rest.
+proc sensor::start {folder {niceness 0} {deck ""}} {
+    if {$deck eq ""} {
+        set deck $sensor::deck
+    }
+    # stdout is line buffered, so that echo lines and ngspice's own notes on
+    # stderr land in the log in the order they were written.
+    set script {cd "$1" && nice -n "$3" stdbuf -oL ngspice -b "$2" > run.log 2>&1; echo "exit $?"}
+    return [open |[list sh -c $script sh [file normalize $folder] $deck $niceness] r]
 }
 
 # The kit's compiled device models are loaded from .spiceinit in the run
@@ -256,20 +218,21 @@ proc sensor::spiceinit {dir} {
     }
     set osdi [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice osdi]
     set file [open $path w]
-    puts $file "set num_threads=1\nset ng_nomodcheck"
+    puts $file "set num_threads=1\nset ng_nomodcheck\nset norefvalue"
     foreach model {mosvar psp103 psp103_nqs r3_cmc} {
         puts $file "osdi [file join $osdi $model.osdi]"
     }
     close $file
 }
 
-# Waits for the process, then fails on any error that its log shows.
-proc sensor::finish {channel deck} {
+# Waits for the process, then fails on any error that its log shows, unless
+# the caller judges the log itself (-own).
+proc sensor::finish {channel folder {judge ""}} {
     set reply [read $channel]
     catch {close $channel}
-    set log [file rootname $deck].log
+    set log [file join $folder run.log]
     if {![file exists $log]} {
-        error "sensor: ngspice left no log for $deck"
+        error "sensor: ngspice left no log in $folder"
     }
     set file [open $log]
     set text [read $file]
@@ -278,22 +241,22 @@ proc sensor::finish {channel deck} {
     # ngspice ends its progress lines with a carriage return, and the
     # control's report lines land right after one.
     set text [string map [list \r \n] $text]
-    foreach pattern {{(?n)^\s*Error\b.*$} {(?n)^.*[Tt]imestep too small.*$} {(?n)^.*simulation\(s\) aborted.*$}} {
+    foreach pattern [expr {$judge eq "-own" ? {} : $sensor::failures}] {
         if {[regexp $pattern $text line]} {
-            error "sensor: ngspice failed on $deck: [string trim $line]"
+            error "sensor: ngspice failed on $folder: [string trim $line]"
         }
     }
     if {![regexp {exit (\d+)} $reply -> status]} {
-        error "sensor: ngspice on $deck ended with no exit status"
+        error "sensor: ngspice in $folder ended with no exit status"
     }
     if {$status != 0} {
-        error "sensor: ngspice exited with status $status on $deck"
+        error "sensor: ngspice exited with status $status in $folder"
     }
     return $text
 }
 
-proc sensor::run {deck} {
-    return [finish [start $deck] $deck]
+proc sensor::run {folder {deck ""} {judge ""}} {
+    return [finish [start $folder 0 $deck] $folder $judge]
 }
 
 # CONVERSIONS
@@ -327,18 +290,18 @@ proc sensor::figure {text name} {
     return $value
 }
 
-# Runs {key deck ...} a few processes at a time and returns key -> log text.
+# Runs {key folder ...} a few processes at a time and returns key -> log text.
 proc sensor::run_all {jobs {parallel 6}} {
     set out [dict create]
     while {[llength $jobs]} {
         set batch [lrange $jobs 0 [expr {2 * $parallel - 1}]]
         set jobs [lrange $jobs [expr {2 * $parallel}] end]
         set channels {}
-        foreach {key deck} $batch {
-            lappend channels [start $deck 10]
+        foreach {key folder} $batch {
+            lappend channels [start $folder 10]
         }
-        foreach {key deck} $batch channel $channels {
-            dict set out $key [finish $channel $deck]
+        foreach {key folder} $batch channel $channels {
+            dict set out $key [finish $channel $folder]
         }
     }
     return $out

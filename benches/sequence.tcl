@@ -7,20 +7,16 @@ source [file join $here measure.tcl]
 set clock 20.0
 set slot 2000.0
 set first 4400.0
-set starts [list $first [expr {$first + 2 * $clock}] [expr {$first + $slot}] [expr {$first + $slot + 2 * $clock}]]
-set length [expr {$first + 2 * $slot + 200}]
 
-# Mean macro current from the first start to the second done.
-set measure "let half = 0.6
-meas tran t_start when v(start_source)=\$&half rise=1
-meas tran t_done when v(done_a)=\$&half rise=2
-meas tran i_vdd avg i(VSUP) from=\$&t_start to=\$&t_done
-meas tran i_bias avg i(VIBIAS) from=\$&t_start to=\$&t_done
-let idd = (i_bias - i_vdd) * 1e6
-echo \"idd_measured_ua = \$&idd\""
-
-set deck [sensor::deck sequence -settled 0 -clock_ns $clock -starts $starts -stop_ns $length -measure $measure]
-set text [sensor::run $deck]
+# RUNS
+# The power-up runs in the logic view. XSPICE parts draw no current, so the
+# macro's current comes from a second process that converts once from a
+# settled rail with the window and counter wholly on transistors.
+set jobs [list sequence [sensor::prepare sequence -settled 0 -clock_ns $clock -start_at $first \
+    -start_width [expr {2 * $clock}] -start_period $slot -conversions 2 -stop_ns [expr {$first + 2 * $slot + 200}]]]
+lappend jobs current [sensor::prepare current -clock_ns $clock -view transistor]
+set logs [sensor::run_all $jobs]
+set text [dict get $logs sequence]
 set conversions [sensor::take $text 2 "sequence"]
 
 # Each conversion must raise done inside its own 2 us slot.
@@ -37,8 +33,12 @@ lassign [measure::raws $conversions] first_raw second_raw
 puts "raw_1 = $first_raw"
 puts "raw_2 = $second_raw"
 puts "repeat_lsb = [expr {abs($first_raw - $second_raw)}]"
+
+# CURRENT
 # The macro's figure, idd_ua, also needs the control's share from a power
 # analysis of its routed netlist, which does not exist yet. Only the
 # transistor part is printed, under its own name, so supply_current stays
 # unmet rather than passing on part of the current.
-puts "idd_core_ua = [format %.3f [sensor::figure $text idd_measured_ua]]"
+set current [dict get $logs current]
+puts "raw_transistor = [lindex [measure::raws [sensor::take $current 1 current]] 0]"
+puts "idd_core_ua = [format %.3f [sensor::figure $current idd_ua]]"

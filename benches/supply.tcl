@@ -4,15 +4,16 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here sensor.tcl]
 source [file join $here measure.tcl]
 
-set settle 300
-set length 3000
-set starts [list $settle 1000]
+# The fastest clock, because the reading does not depend on it. The runs
+# share the default settle after the rings start, and the shift compares them,
+# so the rail's common settling error cancels.
+set clock 20.0
 
 set jobs {}
 foreach volts {1.14 1.20 1.26} {
-    lappend jobs $volts [sensor::deck supply_$volts -temp 25 -supply $volts -starts $starts -stop_ns $length -halt 1]
+    lappend jobs $volts [sensor::prepare supply_$volts -temp 25 -supply $volts -clock_ns $clock]
 }
-lappend jobs hot [sensor::deck supply_hot -temp 100 -starts $starts -stop_ns $length -halt 1]
+lappend jobs hot [sensor::prepare supply_hot -temp 100 -clock_ns $clock]
 
 set logs [sensor::run_all $jobs]
 set raws [dict create]
@@ -29,7 +30,7 @@ set gain [expr {75.0 / $span}]
 set codes [list [dict get $raws 1.14] [dict get $raws 1.20] [dict get $raws 1.26]]
 set shift [expr {([tcl::mathfunc::max {*}$codes] - [tcl::mathfunc::min {*}$codes]) * $gain}]
 
-foreach key {1.14 1.20 1.26} {
+foreach key {1.14 1.20 1.26 hot} {
     puts "raw_[string map {. p} $key] = [dict get $raws $key]"
 }
 puts "gain_c_per_lsb = [format %.4f $gain]"

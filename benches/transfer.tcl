@@ -4,19 +4,19 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here sensor.tcl]
 source [file join $here measure.tcl]
 source [file join $here .. trim trim.tcl]
-source [file join $here .. trim nominal.tcl]
 
 # PLAN
-# One conversion at each temperature, each in its own process. Production
-# trim averages four at 25 and 100 C, which this bench cannot afford.
-set plan {-20 1 25 1 60 1 100 1 125 1}
-set settle 300
+# One process a temperature. Production trim averages four conversions at
+# 25 and 100 C, which follow back to back with start held high. The readings
+# are absolute, so the rail gets 2 us after the rings start to settle within
+# about 0.5 mV (0.3 LSB) at every corner.
+set plan {-20 1 25 4 60 1 100 4 125 1}
+set settle 2000
 
 set jobs {}
 foreach {temp count} $plan {
-    set length [expr {$settle + 2000 * $count + 700}]
-    lappend jobs $temp [sensor::deck transfer_[string map {- m} $temp] -temp $temp \
-        -starts [list $settle 1000] -stop_ns $length -halt 1]
+    lappend jobs $temp [sensor::prepare transfer_[string map {- m} $temp] -temp $temp \
+        -conversions $count -settle_ns $settle -stop_ns [expr {$settle + 1000 + 2000 * $count}]]
 }
 
 # RUNS
@@ -27,6 +27,14 @@ foreach {temp count} $plan {
 }
 
 # FIGURES
-foreach {name value} [measure::transfer $results $sensor::clock_ns $nominal_gain_word $c2_per_c] {
+foreach {temp count} $plan {
+    set name [string map {- m} $temp]
+    set raws [measure::raws [dict get $results $temp]]
+    puts "raw_$name = [format %.2f [measure::mean $raws]]"
+    if {$count > 1} {
+        puts "codes_$name: [join $raws { }]"
+    }
+}
+foreach {name value} [measure::transfer $results $sensor::clock_ns $tsense::nominal_gain_word $tsense::nominal_curve_word] {
     puts "$name = $value"
 }

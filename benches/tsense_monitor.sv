@@ -3,8 +3,7 @@
 `timescale 1ns / 1ps
 
 module tsense_monitor #(
-    parameter int READY_CYCLES = 200,
-    parameter logic signed [23:0] C2_Q = '0
+    parameter int READY_CYCLES = 200
 ) (
     input  logic               clk,
     input  logic               rst_n,
@@ -12,6 +11,7 @@ module tsense_monitor #(
     input  logic               start,
     input  logic        [13:0] trim_offset,
     input  logic        [10:0] trim_gain,
+    input  logic signed [9:0]  trim_curve,
     input  logic               stop,
     input  logic        [11:0] count,
     input  logic               ovf,
@@ -24,10 +24,33 @@ module tsense_monitor #(
     output logic               ldo_en,
     output logic               ring_en,
     output logic               clr,
-    output logic               arm
+    output logic               arm,
+    output logic               finished          // the run's last conversion is done
 );
 
-    tsense_ctrl #(.READY_CYCLES(READY_CYCLES), .C2_Q(C2_Q)) control (.*);
+    tsense_ctrl #(.READY_CYCLES(READY_CYCLES)) control (
+        .clk, .rst_n, .en, .start, .trim_offset, .trim_gain, .trim_curve, .stop, .count, .ovf,
+        .ready, .busy, .done, .error, .temp, .raw, .ldo_en, .ring_en, .clr, .arm
+    );
+
+    // RUN LENGTH
+    // +conversions=N raises finished at the N-th done, where the deck stops.
+
+    int conversions;
+    int dones = 0;
+
+    initial begin
+        if (!$value$plusargs("conversions=%d", conversions))
+            conversions = 0;
+        finished = 1'b0;
+    end
+
+    always @(posedge clk)
+        if (done) begin
+            dones = dones + 1;
+            if (conversions > 0 && dones >= conversions)
+                finished <= 1'b1;
+        end
 
     // REPORTS
     // Lines start with TSENSE so that the bench scripts can find them.

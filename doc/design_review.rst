@@ -122,3 +122,88 @@ exists.
      - clk is specified as 25 to 50 MHz, and the transfer bench converts at
        25 MHz.
      - transfer (conversion_time)
+   * - DR12
+     - With every device on transistors a whole-sensor conversion costs 20 to
+       30 core-minutes, so CI held the whole sensor at tt only and ran for
+       84 minutes.
+     - high
+     - The whole-sensor benches take every tff and the counter's output
+       drivers in a logic view (spice/tff_logic.spice,
+       spice/counter_out_logic.spice), run at reltol 1e-3, and the block
+       benches were shortened where no row needs the length. The budget is
+       200 core-minutes for the whole of CI.
+     - README (cost of 1 us in each view, core-minutes of every bench from a
+       named CI run)
+   * - DR13
+     - A logic view of the window's flops would put bridges with fixed delays
+       between the ring edges and the gate latch, and would take the tff
+       loads off the W shifter and the count[0] node.
+     - high
+     - No bridge sits in the path of a ring edge to the count. The arm flop,
+       the closing flop, the gate and the counter's front end stay on
+       transistors, and the logic views carry the input capacitance of the
+       cells they replace.
+     - counter_parity (counter_views_equal, both views at every corner);
+       view_check (one conversion wholly on transistors against the logic
+       view at every corner)
+   * - DR14
+     - The integration step moves the ring periods, by 5.6 LSB of N = 543
+       with gear at a 50 ps cap.
+     - medium
+     - Trapezoidal integration at a 50 ps cap, chosen from a convergence
+       record of the trimmed error against a 10 ps, reltol 1e-5 reference at
+       every corner.
+     - doc/design_notes.md (integration accuracy of the ring pair);
+       `make accuracy`
+   * - DR15
+     - A curvature coefficient fixed at tt leaves about 1.8 C at -20 C at
+       slow_cold, 3.3 C with reading noise and rounding.
+     - high
+     - The coefficient is a third trim word, trim_curve, which the two-point
+       procedure writes from q = r2 / r1 by a line fitted over ring-pair runs
+       at tt, ss, ff, sf, fs and with the passives opposite
+       (`make nominal`). The fit leaves at most 61 ppm/C.
+     - transfer (trim2_error at every corner); tests/trim; tests/logic
+   * - DR16
+     - XSPICE parts draw no current, so a logic-view sequence would miss the
+       counting chain's current and the control's.
+     - high
+     - The sequence bench converts once more from a settled rail with the
+       window and counter wholly on transistors and takes the macro's
+       transistor current from that run. The control's share waits for its
+       routed netlist.
+     - sequence (idd_core_ua); supply_current stays pending
+   * - DR17
+     - Rings characterised on a forced rail miss the LDO's error, and the
+       model's C phase would differ from the transistors'.
+     - high
+     - The model's ring runs sit behind the LDO, and each model conversion
+       starts from the C phase of the matching transistor run.
+     - model_agreement (pending with the model)
+   * - DR18
+     - The plan did not state which ring times the window.
+     - medium
+     - The plan states the built pair (W stacked with 0.35 um devices, C plain
+       with MIM loads), its periods, counts, slopes and longest window.
+     - ring_pair (ring_window, ring_slope, ring_slope_max)
+   * - DR19
+     - An environment switch failed the whole-sensor benches at slow_cold and
+       fast_hot on purpose.
+     - medium
+     - The switch and `make corners` are gone. Every whole-sensor row runs at
+       every corner that it names, in CI.
+     - transfer, supply, view_check and op_sweep at every corner
+   * - DR20
+     - Devices are silent in a transient, so the repeat and ripple figures
+       miss ring jitter.
+     - medium
+     - An estimate from .noise of one stage of each ring, accumulated over the
+       window's edges.
+     - pending (noise estimate of the ripple bench)
+   * - DR21
+     - The planned CI needs about 260 core-minutes, 130 minutes on a 2-core
+       machine.
+     - medium
+     - A 200 core-minute budget with a fixed order of cuts that never drops a
+       row or a corner.
+     - README (core-minutes of every bench from a named CI run)

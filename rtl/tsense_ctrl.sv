@@ -4,8 +4,7 @@
 
 module tsense_ctrl #(
     parameter int READY_CYCLES = 200,          // en to ready, rail and rings settling
-    parameter int TIMEOUT_CYCLES = 100,        // arm to an abandoned window
-    parameter logic signed [23:0] C2_Q = '0    // curvature coefficient per C, times 2^24
+    parameter int TIMEOUT_CYCLES = 100         // arm to an abandoned window
 ) (
     input  logic               clk,
     input  logic               rst_n,
@@ -13,6 +12,7 @@ module tsense_ctrl #(
     input  logic               start,
     input  logic        [13:0] trim_offset,
     input  logic        [10:0] trim_gain,
+    input  logic signed [9:0]  trim_curve,     // curvature coefficient per C, times 2^18
     output logic               ready,
     output logic               busy,
     output logic               done,
@@ -182,8 +182,8 @@ module tsense_ctrl #(
     logic signed [17:0] from_high_trim;
     logic signed [35:0] curvature_q16;
     logic signed [27:0] curvature_q8;
-    logic signed [51:0] curve_q32;
-    logic signed [31:0] curve;
+    logic signed [37:0] curve_q26;
+    logic signed [23:0] curve;
     logic signed [31:0] sum;
     logic signed [19:0] rounded;
 
@@ -195,9 +195,9 @@ module tsense_ctrl #(
         from_high_trim = 18'(reading) - 18'sd25600;    // (t - 100) * 256
         curvature_q16 = from_low_trim * from_high_trim;
         curvature_q8 = 28'(curvature_q16 >>> 8);
-        curve_q32 = C2_Q * curvature_q8;
-        curve = 32'(curve_q32 >>> 20);
-        sum = 32'(linear) + curve;
+        curve_q26 = trim_curve * curvature_q8;
+        curve = 24'(curve_q26 >>> 14);
+        sum = 32'(linear) + 32'(curve);
         rounded = 20'((sum + 32'sd2048) >>> 12);
 
         // Readings outside the output range saturate before the curvature

@@ -51,24 +51,26 @@ XBIT11 q10_b clear_count q11 q11_b VDD VSS tff
 
 * OVERFLOW FLAG
 * Its clock is gated off by its own output, so a second wrap cannot clear it.
-XOVFCK q11 ovf ovf_ck VDD VSS counter_nor2
-XOVF ovf_ck clear_count ovf ovf_b VDD VSS tff
+* Node names are not case sensitive, so the flag's own net must not be
+* called ovf, which is the port OVF.
+XOVFCK q11 overflow overflow_ck VDD VSS counter_nor2
+XOVF overflow_ck clear_count overflow overflow_b VDD VSS tff
 
 * OUTPUTS
 * Held low until CLOSED, so the long output wires do not switch while counting.
-XOUT0 first_ck closed_b COUNT0 VDD VSS counter_nor2
-XOUT1 q1_b closed_b COUNT1 VDD VSS counter_nor2
-XOUT2 q2_b closed_b COUNT2 VDD VSS counter_nor2
-XOUT3 q3_b closed_b COUNT3 VDD VSS counter_nor2
-XOUT4 q4_b closed_b COUNT4 VDD VSS counter_nor2
-XOUT5 q5_b closed_b COUNT5 VDD VSS counter_nor2
-XOUT6 q6_b closed_b COUNT6 VDD VSS counter_nor2
-XOUT7 q7_b closed_b COUNT7 VDD VSS counter_nor2
-XOUT8 q8_b closed_b COUNT8 VDD VSS counter_nor2
-XOUT9 q9_b closed_b COUNT9 VDD VSS counter_nor2
-XOUT10 q10_b closed_b COUNT10 VDD VSS counter_nor2
-XOUT11 q11_b closed_b COUNT11 VDD VSS counter_nor2
-XOUTOVF ovf_b closed_b OVF VDD VSS counter_nor2
+XOUT0 first_ck closed_b COUNT0 VDD VSS counter_out
+XOUT1 q1_b closed_b COUNT1 VDD VSS counter_out
+XOUT2 q2_b closed_b COUNT2 VDD VSS counter_out
+XOUT3 q3_b closed_b COUNT3 VDD VSS counter_out
+XOUT4 q4_b closed_b COUNT4 VDD VSS counter_out
+XOUT5 q5_b closed_b COUNT5 VDD VSS counter_out
+XOUT6 q6_b closed_b COUNT6 VDD VSS counter_out
+XOUT7 q7_b closed_b COUNT7 VDD VSS counter_out
+XOUT8 q8_b closed_b COUNT8 VDD VSS counter_out
+XOUT9 q9_b closed_b COUNT9 VDD VSS counter_out
+XOUT10 q10_b closed_b COUNT10 VDD VSS counter_out
+XOUT11 q11_b closed_b COUNT11 VDD VSS counter_out
+XOUTOVF overflow_b closed_b OVF VDD VSS counter_out
 .ends
 
 * STATIC LATCH
@@ -104,6 +106,16 @@ XN Y A VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
 .subckt counter_inv_slow A Y VDD VSS
 XP Y A VDD VDD sg13_lv_pmos w=0.3u l=0.5u ng=1 m=1
 XN Y A VSS VSS sg13_lv_nmos w=0.15u l=0.5u ng=1 m=1
+.ends
+
+* OUTPUT DRIVER
+* A NOR2 of its own name, so that the whole-sensor benches can take it in a
+* logic view.
+.subckt counter_out A B Y VDD VSS
+XPA mid A VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
+XPB Y B mid VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
+XNA Y A VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+XNB Y B VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
 .ends
 
 .subckt counter_nor2 A B Y VDD VSS

@@ -1,5 +1,5 @@
 namespace eval tsense {
-    namespace export correct c2_word
+    namespace export correct curve_word
 }
 
 # ARGUMENT CHECKS
@@ -22,13 +22,14 @@ proc tsense::number {caller name value} {
 }
 
 # CURVATURE WORD
+# trim_curve is signed 10 bits, c2 per C times 2^18.
 
-proc tsense::c2_word {c2} {
-    set c2 [number c2_word c2 $c2]
-    set word [expr {round($c2 * 16777216.0)}]
-    if {$word < -8388608 || $word > 8388607} {
-        return -code error -errorcode {TSENSE RANGE c2} \
-            "c2_word: c2 = $c2 per C does not fit the signed 24-bit word"
+proc tsense::curve_word {c2} {
+    set c2 [number curve_word c2 $c2]
+    set word [expr {round($c2 * 262144.0)}]
+    if {$word < -512 || $word > 511} {
+        return -code error -errorcode {TSENSE RANGE trim_curve} \
+            "curve_word: c2 = $c2 per C gives the word $word, outside the curve word's -512 to 511"
     }
     return $word
 }
@@ -37,11 +38,11 @@ proc tsense::c2_word {c2} {
 # Integer arithmetic identical to the correction in tsense_ctrl. The shifts
 # of negative values floor, as the arithmetic shifts of the RTL do.
 
-proc tsense::correct {raw trim_offset trim_gain {c2_word 0}} {
+proc tsense::correct {raw trim_offset trim_gain trim_curve} {
     set raw [integer_in correct raw $raw 0 8191]
     set trim_offset [integer_in correct trim_offset $trim_offset 0 16383]
     set trim_gain [integer_in correct trim_gain $trim_gain 0 2047]
-    set c2_word [integer_in correct c2_word $c2_word -8388608 8388607]
+    set trim_curve [integer_in correct trim_curve $trim_curve -512 511]
 
     if {$raw >= 4096} {
         return 255
@@ -57,7 +58,7 @@ proc tsense::correct {raw trim_offset trim_gain {c2_word 0}} {
 
     set reading [expr {$linear >> 4}]
     set curvature [expr {(($reading - 6400) * ($reading - 25600)) >> 8}]
-    set curve [expr {($c2_word * $curvature) >> 20}]
+    set curve [expr {($trim_curve * $curvature) >> 14}]
     set rounded [expr {($linear + $curve + 2048) >> 12}]
 
     return [expr {min(255, max(-256, $rounded))}]

@@ -1,4 +1,5 @@
 source [file join [file dirname [info script]] correct.tcl]
+source [file join [file dirname [info script]] nominal.tcl]
 
 namespace eval tsense {
     namespace export trim1 trim2
@@ -36,6 +37,21 @@ proc tsense::offset_word {caller quarters_25 gain} {
     return $offset
 }
 
+# The curvature coefficient is a line in q = r2 / r1, fitted over the
+# process corners by trim/fit_nominal.tcl.
+proc tsense::curve_word_of_ratio {caller q} {
+    variable c2_0
+    variable k_2
+    variable q_0
+    set c2 [expr {$c2_0 + $k_2 * ($q - $q_0)}]
+    set word [expr {round($c2 * 262144.0)}]
+    if {$word < -512 || $word > 511} {
+        return -code error -errorcode {TSENSE RANGE trim_curve} \
+            "$caller: curve word $word for q = [format %.6f $q] is outside -512 to 511"
+    }
+    return $word
+}
+
 # TWO-POINT TRIM
 
 proc tsense::trim2 {r1 r2} {
@@ -53,13 +69,31 @@ proc tsense::trim2 {r1 r2} {
             "trim2: gain word $gain for a span of [expr {$span / 4.0}] LSB is outside 1 to 2047"
     }
 
-    return [dict create gain $gain offset [offset_word trim2 $quarters_25 $gain]]
+    set offset [offset_word trim2 $quarters_25 $gain]
+    set curve [curve_word_of_ratio trim2 [expr {double($quarters_100) / $quarters_25}]]
+    return [dict create gain $gain offset $offset curve $curve]
 }
 
 # ONE-POINT TRIM
+# The gain and curve words are those of the typical corner unless both are given.
 
-proc tsense::trim1 {r1 gain_nominal} {
+proc tsense::trim1 {r1 args} {
+    variable nominal_gain_word
+    variable nominal_curve_word
+    switch [llength $args] {
+        0 {
+            lassign [list $nominal_gain_word $nominal_curve_word] gain_nominal curve_nominal
+        }
+        2 {
+            lassign $args gain_nominal curve_nominal
+        }
+        default {
+            return -code error -errorcode {TSENSE ARGS} \
+                "trim1: give both nominal words or neither: trim1 r1 ?gain_nominal curve_nominal?"
+        }
+    }
     set quarters_25 [quarters trim1 r1 $r1]
     set gain [integer_in trim1 gain_nominal $gain_nominal 1 2047]
-    return [dict create gain $gain offset [offset_word trim1 $quarters_25 $gain]]
+    set curve [integer_in trim1 curve_nominal $curve_nominal -512 511]
+    return [dict create gain $gain offset [offset_word trim1 $quarters_25 $gain] curve $curve]
 }

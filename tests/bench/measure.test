@@ -17,6 +17,15 @@ proc figure {figures name} {
     return [dict get $figures $name]
 }
 
+# The committed line moves with each fit, so the tests set their own. With
+# this one every curve word is zero.
+proc flat_line {} {
+    set tsense::c2_0 0.0
+    set tsense::k_2 0.0
+    set tsense::q_0 1.0
+}
+flat_line
+
 # CONVERSION TIME
 test conversion-time-known {accepting edge less one clock period} -body {
     measure::conversion_us {accept_ns 100 done_ns 1300} 40
@@ -69,6 +78,43 @@ test trim1-nominal-gain {a wrong nominal gain word shows at the far end} -body {
     figure [measure::transfer $linear 40 1100 0] trim1_error_c
 } -result 7.000
 
+# A curved part, gain 1 C/LSB: the linear readings are -15, 25, 58, 100 and
+# 128 C. The word -285 (c2 = -1.087e-3) adds -5.00, +1.51 and -3.14 C at -15,
+# 58 and 128 C, so every reading is right. The line gives -285 at q = 1.075
+# and falls by 10 words for each 0.001 of q above it.
+set curved [dict create -20 [conversions 960] 25 [conversions 1000 1000 1000 1000] \
+    60 [conversions 1033] 100 [conversions 1075 1075 1075 1075] 125 [conversions 1103]]
+
+proc curved_line {} {
+    set tsense::c2_0 [expr {-285 / 262144.0}]
+    set tsense::k_2 [expr {-10000 / 262144.0}]
+    set tsense::q_0 1.075
+}
+
+test trim2-curve-word {the two-point trim writes the line's curve word and removes the bow} -setup curved_line -body {
+    set figures [measure::transfer $curved 40 1024 0]
+    list [figure $figures trim_curve_word] [figure $figures trim2_error_c]
+} -cleanup flat_line -result {-285 0.000}
+
+test trim2-no-curve {with a flat line the bow is left, 5 C at -20 C} -body {
+    set figures [measure::transfer $curved 40 1024 0]
+    list [figure $figures trim_curve_word] [figure $figures trim2_error_c]
+} -result {0 5.000}
+
+test trim2-curve-follows-q {a part whose q is 0.001 higher gets a word 10 lower} -setup curved_line -body {
+    set tsense::q_0 1.074
+    figure [measure::transfer $curved 40 1024 0] trim_curve_word
+} -cleanup flat_line -result -295
+
+test trim1-nominal-curve {the one-point trim takes the nominal curve word} -body {
+    list [figure [measure::transfer $curved 40 1024 -285] trim1_error_c] \
+        [figure [measure::transfer $curved 40 1024 0] trim1_error_c]
+} -result {0.000 5.000}
+
+test trim1-curve-refused {a nominal curve word out of range gives no one-point figure} -body {
+    dict exists [measure::transfer $curved 40 1024 512] trim1_error_c
+} -result 0
+
 test trim2-refused {a code that falls between the trim temperatures gives no trim figures} -body {
     set figures [measure::transfer [dict create -20 [conversions 955] 25 [conversions 1075 1075 1075 1075] \
         100 [conversions 1000 1000 1000 1000]] 40 1024 0]
@@ -95,5 +141,7 @@ test spread-order {the same codes in the other order} -body {
 test spread-too-few {one conversion is no spread} -body {
     measure::spread [conversions 500]
 } -returnCodes error -match glob -result {*fewer than two*}
+
+source [file join $root trim nominal.tcl]
 
 cleanupTests

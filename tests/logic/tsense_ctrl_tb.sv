@@ -4,19 +4,11 @@
 
 module tsense_ctrl_tb;
 
-    localparam int UNITS = 3;                  // one control for each curvature word
+    localparam int UNITS = 3;
     localparam real CLOCK_NS = 20.0;
     localparam int READY_CYCLES = 200;
     localparam int TIMEOUT_CYCLES = 100;
     localparam real WINDOW_NS = 1013.0;        // arm to stop, a W period and 128 more
-
-    function automatic logic signed [23:0] c2_word(input int unit);
-        case (unit)
-            0: return 24'sd0;
-            1: return -24'sd20133;             // c2 = -0.0012 per C
-            default: return 24'sd20133;        // c2 = +0.0012 per C
-        endcase
-    endfunction
 
     // STIMULUS AND OUTPUTS
 
@@ -26,6 +18,7 @@ module tsense_ctrl_tb;
     logic [UNITS-1:0] start;
     logic [UNITS-1:0][13:0] trim_offset;
     logic [UNITS-1:0][10:0] trim_gain;
+    logic [UNITS-1:0][9:0] trim_curve;
 
     wire [UNITS-1:0] ready;
     wire [UNITS-1:0] busy;
@@ -83,8 +76,7 @@ module tsense_ctrl_tb;
 
         tsense_ctrl #(
             .READY_CYCLES(READY_CYCLES),
-            .TIMEOUT_CYCLES(TIMEOUT_CYCLES),
-            .C2_Q(c2_word(g))
+            .TIMEOUT_CYCLES(TIMEOUT_CYCLES)
         ) dut (
             .clk(clk),
             .rst_n(rst_n[g]),
@@ -92,6 +84,7 @@ module tsense_ctrl_tb;
             .start(start[g]),
             .trim_offset(trim_offset[g]),
             .trim_gain(trim_gain[g]),
+            .trim_curve(trim_curve[g]),
             .ready(ready[g]),
             .busy(busy[g]),
             .done(done[g]),
@@ -292,6 +285,7 @@ module tsense_ctrl_tb;
         for (int u = 0; u < UNITS; u++) begin
             trim_offset[u] = 14'd4000;     // with gain 512, raw 1000 + 2 t reads t
             trim_gain[u] = 11'd512;
+            trim_curve[u] = 10'sd0;
             window_ns[u] = WINDOW_NS;
             next_raw[u] = 13'd1000;
         end
@@ -467,7 +461,33 @@ module tsense_ctrl_tb;
         convert(0, 13'd1250, WINDOW_NS, 9'sd125, "after rst_n dropped");
     endtask
 
+    // CURVE WORD AT BOTH ENDS
+    // With offset 4000 and gain 512, raw 1000 + 2 t reads t. Word -512 adds
+    // -512 * 5400 / 2^18 = -10.55 C at -20 C and -4.88 C at 125 C; word 511
+    // adds +10.53 and +4.87 C. Both leave 25 and 100 C unchanged.
+
+    task automatic curve_ends;
+        logic [12:0] codes [4];
+        logic signed [8:0] low_end [4];
+        logic signed [8:0] high_end [4];
+        codes = '{13'd960, 13'd1050, 13'd1200, 13'd1250};
+        low_end = '{-9'sd31, 9'sd25, 9'sd100, 9'sd120};
+        high_end = '{-9'sd9, 9'sd25, 9'sd100, 9'sd130};
+        trim_curve[1] = -10'sd512;
+        trim_curve[2] = 10'sd511;
+        for (int k = 0; k < 4; k++) begin
+            fork
+                convert(1, codes[k], WINDOW_NS, low_end[k], $sformatf("curve word -512, raw %0d", codes[k]));
+                convert(2, codes[k], WINDOW_NS, high_end[k], $sformatf("curve word 511, raw %0d", codes[k]));
+            join
+        end
+        trim_curve[1] = 10'sd0;
+        trim_curve[2] = 10'sd0;
+        convert(1, 13'd960, WINDOW_NS, -9'sd20, "curve word 0 again, raw 960");
+    endtask
+
     // CORRECTION VECTORS
+    // Each row is converted by the next unit in turn, with its curve word.
 
     task automatic correction_vectors;
         string path;
@@ -480,6 +500,9 @@ module tsense_ctrl_tb;
         int gain;
         int expected;
         int unit_of_row;
+        int low_end_rows;
+        int high_end_rows;
+        int zero_rows;
         if (!$value$plusargs("vectors=%s", path)) begin
             check(1'b0, "correction vectors: no +vectors=FILE given");
             return;
@@ -490,6 +513,9 @@ module tsense_ctrl_tb;
             return;
         end
         row = 0;
+        low_end_rows = 0;
+        high_end_rows = 0;
+        zero_rows = 0;
         while (!$feof(file)) begin
             fields = $fscanf(file, "%d %d %d %d %d\n", word, code, offset, gain, expected);
             if (fields <= 0 && $feof(file))
@@ -499,22 +525,25 @@ module tsense_ctrl_tb;
                 check(1'b0, $sformatf("correction vectors: row %0d of %s is garbled", row, path));
                 break;
             end
-            unit_of_row = -1;
-            for (int u = 0; u < UNITS; u++)
-                if (c2_word(u) == word)
-                    unit_of_row = u;
-            if (unit_of_row < 0) begin
-                check(1'b0, $sformatf("correction vectors: row %0d has c2 word %0d with no unit", row, word));
+            if (word < -512 || word > 511) begin
+                check(1'b0, $sformatf("correction vectors: row %0d has curve word %0d, outside 10 bits", row, word));
                 continue;
             end
+            low_end_rows += (word == -512);
+            high_end_rows += (word == 511);
+            zero_rows += (word == 0);
+            unit_of_row = row % UNITS;
             trim_offset[unit_of_row] = offset[13:0];
             trim_gain[unit_of_row] = gain[10:0];
+            trim_curve[unit_of_row] = word[9:0];
             convert(unit_of_row, code[12:0], 150.0 + 0.37 * (row % 53), expected[8:0],
-                    $sformatf("vector %0d (c2 word %0d, raw %0d, offset %0d, gain %0d)",
+                    $sformatf("vector %0d (curve word %0d, raw %0d, offset %0d, gain %0d)",
                               row, word, code, offset, gain));
         end
         $fclose(file);
-        check(row >= 3 * 26, $sformatf("correction vectors: %0d rows read", row));
+        check(low_end_rows >= 26 && high_end_rows >= 26 && zero_rows >= 26 && row >= 8 * 26,
+              $sformatf("correction vectors: %0d rows read, %0d with word -512, %0d with 511, %0d with 0",
+                        row, low_end_rows, high_end_rows, zero_rows));
     endtask
 
     // RUN
@@ -529,6 +558,7 @@ module tsense_ctrl_tb;
         stuck_stop;
         enable_dropped;
         reset_dropped;
+        curve_ends;
         correction_vectors;
 
         for (int u = 0; u < UNITS; u++) begin

@@ -1,11 +1,19 @@
 source [file join [file dirname [file normalize [info script]]] .. .. trim correct.tcl]
 
-set c2_values {0 -0.0012 0.0012}
-set random_vectors 100
+set random_vectors 60
 expr {srand(20240607)}
 
 proc random_integer {low high} {
     return [expr {$low + int(rand() * ($high - $low + 1))}]
+}
+
+# CURVE WORDS
+# Both ends of the 10-bit word, zero, the words of c2 = -0.0012 and +0.0012
+# per C, and random ones.
+
+set curve_words [list 0 -512 511 [tsense::curve_word -0.0012] [tsense::curve_word 0.0012]]
+for {set i 0} {$i < 6} {incr i} {
+    lappend curve_words [random_integer -512 511]
 }
 
 # DIRECTED VECTORS
@@ -42,10 +50,9 @@ set directed {
 }
 
 # ROWS
-# c2_word raw trim_offset trim_gain temp
+# trim_curve raw trim_offset trim_gain temp
 
-foreach c2 $c2_values {
-    set word [tsense::c2_word $c2]
+foreach word $curve_words {
     foreach vector $directed {
         lassign $vector raw offset gain
         puts "$word $raw $offset $gain [tsense::correct $raw $offset $gain $word]"

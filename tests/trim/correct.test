@@ -5,20 +5,20 @@ source [file join [file dirname [file normalize [info script]]] .. .. trim corre
 
 # With gain 1024 the linear reading is (4 raw - offset) / 4, in steps of 0.25 C.
 
-proc quarter_reading {quarters {c2 0}} {
+proc quarter_reading {quarters {curve 0}} {
     set raw 2000
-    tsense::correct $raw [expr {4 * $raw - $quarters}] 1024 [tsense::c2_word $c2]
+    tsense::correct $raw [expr {4 * $raw - $quarters}] 1024 $curve
 }
 
 # LINEAR READING
 # (4000 - 3917) * 1239 / 4096 = 25.107
 
 test correct-linear "a trimmed part at 25 C" -body {
-    tsense::correct 1000 3917 1239
+    tsense::correct 1000 3917 1239 0
 } -result 25
 
 test correct-linear-hot "the same part at 100 C, (4248 - 3917) * 1239 / 4096 = 100.12" -body {
-    tsense::correct 1062 3917 1239
+    tsense::correct 1062 3917 1239 0
 } -result 100
 
 # ROUNDING, HALF UP IN BOTH SIGNS
@@ -34,72 +34,107 @@ test correct-round-negative "-2.25, -2.5 and -2.75 C" -body {
 # SATURATION
 
 test correct-saturate-high "255.25 C, 255.5 C and the largest reading" -body {
-    list [quarter_reading 1021] [quarter_reading 1022] [tsense::correct 4095 0 2047]
+    list [quarter_reading 1021] [quarter_reading 1022] [tsense::correct 4095 0 2047 0]
 } -result {255 255 255}
 
 test correct-saturate-low "-255.5 C, -256.25 C and the smallest reading" -body {
-    list [quarter_reading -1022] [quarter_reading -1025] [tsense::correct 0 16383 2047]
+    list [quarter_reading -1022] [quarter_reading -1025] [tsense::correct 0 16383 2047 0]
 } -result {-255 -256 -256}
 
 test correct-overflow "an overflowed count reads 255 whatever the words" -body {
-    list [tsense::correct 4096 16383 2047] [tsense::correct 8191 0 1] [tsense::correct 0 16383 2047]
+    list [tsense::correct 4096 16383 2047 511] [tsense::correct 8191 0 1 -512] [tsense::correct 0 16383 2047 0]
 } -result {255 255 -256}
 
 # CURVATURE
-# c2 = -0.0012 per C is the word -20133. At -20 C the term is
-# -0.0012 * -45 * -120 = -6.48 C, so the reading is -26.48 and rounds to -26.
-# With c2 = +0.0012 it is -13.52 and rounds to -14. At 125 C the term is
-# -0.0012 * 100 * 25 = -3 C, giving 122. At the trim temperatures it is zero.
+# c2 = -0.0012 per C is the word round(-314.57) = -315, c2 = -0.0012016. At
+# -20 C the term is c2 * -45 * -120 = -6.489 C, so the reading is -26.49 and
+# rounds to -26. With +315 it is -13.51 and rounds to -14. At 125 C the term
+# is c2 * 100 * 25 = -3.004 C, giving 122. At the trim temperatures it is zero.
 
-test correct-c2-word "the curvature word" -body {
-    list [tsense::c2_word -0.0012] [tsense::c2_word 0.0012] [tsense::c2_word 0]
-} -result {-20133 20133 0}
+test correct-curve-word "the curvature word" -body {
+    list [tsense::curve_word -0.0012] [tsense::curve_word 0.0012] [tsense::curve_word 0]
+} -result {-315 315 0}
+
+test correct-curve-word-ends "the words at both ends of the range" -body {
+    list [tsense::curve_word [expr {-512 / 262144.0}]] [tsense::curve_word [expr {511 / 262144.0}]] \
+        [tsense::curve_word -0.0019540] [tsense::curve_word 0.0019511]
+} -result {-512 511 -512 511}
 
 test correct-curvature-cold "-20 C with both signs of c2" -body {
-    list [quarter_reading -80 -0.0012] [quarter_reading -80 0.0012]
+    list [quarter_reading -80 -315] [quarter_reading -80 315]
 } -result {-26 -14}
 
 test correct-curvature-hot "125 C with c2 = -0.0012" -body {
-    quarter_reading 500 -0.0012
+    quarter_reading 500 -315
 } -result 122
 
 test correct-curvature-trim-points "25 and 100 C are left unchanged" -body {
-    list [quarter_reading 100 -0.0012] [quarter_reading 400 -0.0012] \
-        [quarter_reading 100 0.0012] [quarter_reading 400 0.0012]
+    list [quarter_reading 100 -315] [quarter_reading 400 -315] \
+        [quarter_reading 100 315] [quarter_reading 400 315]
 } -result {25 100 25 100}
 
 test correct-curvature-no-fold "300 C saturates rather than folding back to 234" -body {
-    quarter_reading 1200 -0.0012
+    quarter_reading 1200 -315
 } -result 255
+
+# Word -512: at -20 C the term is -512 * 5400 / 2^18 = -10.547 C, so -30.55
+# reads -31, and at 125 C it is -4.883 C, so 120.12 reads 120. Word 511 adds
+# 10.526 C (floored to 43115 / 4096) and 4.873 C: -9.47 reads -9, 129.87 reads 130.
+
+test correct-curve-low-end "the word -512 at -20, 25, 100 and 125 C" -body {
+    list [quarter_reading -80 -512] [quarter_reading 100 -512] [quarter_reading 400 -512] \
+        [quarter_reading 500 -512]
+} -result {-31 25 100 120}
+
+test correct-curve-high-end "the word 511 at -20, 25, 100 and 125 C" -body {
+    list [quarter_reading -80 511] [quarter_reading 100 511] [quarter_reading 400 511] \
+        [quarter_reading 500 511]
+} -result {-9 25 100 130}
+
+test correct-curve-below-range "a curve word of -513 is refused" -body {
+    quarter_reading -80 -513
+} -returnCodes error -result {correct: trim_curve must be an integer from -512 to 511, got "-513"}
+
+test correct-curve-above-range "a curve word of 512 is refused" -body {
+    quarter_reading -80 512
+} -returnCodes error -result {correct: trim_curve must be an integer from -512 to 511, got "512"}
 
 # GARBLED INPUT
 
 test correct-raw-text "a raw code that is not a number" -body {
-    tsense::correct abc 3917 1239
+    tsense::correct abc 3917 1239 0
 } -returnCodes error -result {correct: raw must be an integer from 0 to 8191, got "abc"}
 
 test correct-raw-range "a raw code wider than 13 bits" -body {
-    tsense::correct 8192 3917 1239
+    tsense::correct 8192 3917 1239 0
 } -returnCodes error -result {correct: raw must be an integer from 0 to 8191, got "8192"}
 
 test correct-gain-range "a gain word wider than 11 bits" -body {
-    tsense::correct 1000 3917 2048
+    tsense::correct 1000 3917 2048 0
 } -returnCodes error -result {correct: trim_gain must be an integer from 0 to 2047, got "2048"}
 
 test correct-offset-fraction "an offset word with a fraction" -body {
-    tsense::correct 1000 3917.5 1239
+    tsense::correct 1000 3917.5 1239 0
 } -returnCodes error -result {correct: trim_offset must be an integer from 0 to 16383, got "3917.5"}
 
-test correct-missing "a missing gain word" -body {
-    tsense::correct 1000 3917
-} -returnCodes error -result {wrong # args: should be "tsense::correct raw trim_offset trim_gain ?c2_word?"}
+test correct-missing "a missing curve word" -body {
+    tsense::correct 1000 3917 1239
+} -returnCodes error -result {wrong # args: should be "tsense::correct raw trim_offset trim_gain trim_curve"}
 
-test correct-c2-range "a curvature too large for its word" -body {
-    tsense::c2_word 0.6
-} -returnCodes error -result {c2_word: c2 = 0.6 per C does not fit the signed 24-bit word}
+test correct-curve-text "a garbled curve word" -body {
+    tsense::correct 1000 3917 1239 -12x
+} -returnCodes error -result {correct: trim_curve must be an integer from -512 to 511, got "-12x"}
 
-test correct-c2-text "a garbled curvature" -body {
-    tsense::c2_word -0.0012x
-} -returnCodes error -result {c2_word: c2 must be a finite number, got "-0.0012x"}
+test correct-curve-word-low "a curvature one word below the range" -body {
+    tsense::curve_word [expr {-513 / 262144.0}]
+} -returnCodes error -match glob -result {curve_word: c2 = -0.00195* per C gives the word -513, outside the curve word's -512 to 511}
+
+test correct-curve-word-high "a curvature one word above the range" -body {
+    tsense::curve_word [expr {512 / 262144.0}]
+} -returnCodes error -match glob -result {curve_word: c2 = 0.00195* per C gives the word 512, outside the curve word's -512 to 511}
+
+test correct-curve-word-text "a garbled curvature" -body {
+    tsense::curve_word -0.0012x
+} -returnCodes error -result {curve_word: c2 must be a finite number, got "-0.0012x"}
 
 cleanupTests

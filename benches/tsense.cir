@@ -1,0 +1,64 @@
+tsense: whole sensor, tsense_core with its control in Icarus
+
+* RUN SETTINGS
+* run.spice in the run folder holds the corner, the cells in their view, the
+* control's model card and the run's .param values. The command benches write
+* it, and `make convert` writes one for the typical corner. Run from that
+* folder: ngspice -b ../../benches/tsense.cir
+.include run.spice
+.include tsense_bench.spice
+
+* CONTROL
+* Trim words of a typical part (offset 2040, gain 778, curve -184), so that
+* temp reads about right at tt. The benches judge raw and correct it with the product's
+* Tcl procedures and each part's own words.
+AONE one pullup
+AZERO zero pulldown
+.model pullup d_pullup load=0
+.model pulldown d_pulldown load=0
+ACONTROL [clk rst_n en start
++ zero zero zero one one one one one one one one zero zero zero
++ zero one one zero zero zero zero one zero one zero
++ one one zero one zero zero one zero zero zero
++ stop_d count_d11 count_d10 count_d9 count_d8 count_d7 count_d6
++ count_d5 count_d4 count_d3 count_d2 count_d1 count_d0 ovf_d]
++ [ready busy done error t8 t7 t6 t5 t4 t3 t2 t1 t0
++ r12 r11 r10 r9 r8 r7 r6 r5 r4 r3 r2 r1 r0 ldo_en ring_en clr arm finished] control
+
+* RUN VALUES TO THE CONTROL SECTION
+.csparam vdd_cs={vdd}
+.csparam run_temp={run_temp}
+.csparam run_stop={run_stop}
+.csparam run_step={run_step}
+
+.control
+set num_threads=1
+option temp=$&run_temp
+* The control's XSPICE devices make ngspice drop trtol to 1 for the whole
+* circuit. xtrtol puts back the default of 7 that every block bench runs at.
+set xtrtol=7
+* Trap at the 50 ps step cap and reltol 1e-3 leaves the trimmed error of the
+* ring pair within 0.1 C of a 10 ps, 1e-5 reference at every corner, at half
+* the cost of 1e-4 (doc/design_notes.md, integration accuracy).
+option method=trap reltol=1e-3
+stop when v(finished_a) > 0.5
+tran $&run_step $&run_stop
+
+* RAIL AND CURRENT
+* Rail ripple over the first conversion, from the end of clr to done. Current
+* from the first accepted start (clr rises) to the end of the run, the last
+* done.
+let half = vdd_cs / 2
+meas tran t_begin when v(clr_core)=$&half rise=1
+meas tran t_clear when v(clr_core)=$&half fall=2
+meas tran t_done when v(done_a)=$&half rise=1
+meas tran rail_pp pp v(xcore.vring) from=$&t_clear to=$&t_done
+meas tran i_vdd avg i(VSUP) from=$&t_begin
+meas tran i_bias avg i(VIBIAS) from=$&t_begin
+let rail_mv = rail_pp * 1000
+let idd = (i_bias - i_vdd) * 1e6
+echo "rail_pp_mv = $&rail_mv"
+echo "idd_ua = $&idd"
+rusage everything
+.endc
+.end

@@ -1,0 +1,50 @@
+* Included by tsense.cir and op_sweep.cir after run.spice, which sets the
+* parameters used here and includes the core's levels in the run's view.
+
+* SUPPLY, REFERENCE AND BIAS
+* A source impedance on each, as on the die. ripple is the amplitude of a
+* 10 MHz sine on VDD.
+VSUP vdd_source 0 dc {vsup} sin({vsup} {ripple} 10meg 0 0 {ripple_phase})
+RSUP vdd_source vdd_feed 1
+LSUP vdd_feed vdd 1n
+VREF vref_source 0 {vref}
+RREF vref_source vref 2k
+IBIAS 0 ibias_source {ibias}
+RBIAS ibias_source 0 10meg
+VIBIAS ibias_source ibias 0
+
+* CORE
+XCORE vdd 0 vref ibias ldo_en_core ring_en_core clr_core arm_core stop
++ count0 count1 count2 count3 count4 count5 count6 count7 count8 count9 count10 count11
++ ovf tsense_core
+
+* CONTROL INPUTS
+* These reach only the control, which is logic, so they enter its bridge with
+* 0.2 ns edges and no driver cell. start rises at start_at for start_width,
+* every start_period.
+VCLK clk_source 0 pulse(0 {vdd} {tclk/2} 0.2n 0.2n {tclk/2-0.2n} {tclk})
+VRST rst_source 0 pwl(0 0 20n 0 20.2n {vdd})
+VEN en_source 0 pwl(0 0 {en_at} 0 {en_at+0.2n} {vdd})
+VSTART start_source 0 pulse(0 {vdd} {start_at} 0.2n 0.2n {start_width} {start_period})
+AIN [clk_source rst_source en_source start_source stop count11 count10 count9 count8 count7 count6
++ count5 count4 count3 count2 count1 count0 ovf]
++ [clk rst_n en start stop_d count_d11 count_d10 count_d9 count_d8 count_d7 count_d6
++ count_d5 count_d4 count_d3 count_d2 count_d1 count_d0 ovf_d] to_digital
+.model to_digital adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
+
+* CONTROL OUTPUTS TO THE CORE
+* Until the control enables the rail, the preset holds the LDO on with the
+* rings stopped, so a settled start needs no power-up. clr is held until en
+* rises, so that every flop and latch of the core has a defined state at the
+* operating point instead of a metastable one.
+AOUT [ldo_en ring_en clr arm done finished] [ldo_en_a ring_en_a clr_a arm_a done_a finished_a] to_analog
+.model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=100p t_fall=100p
+VPRESET preset_source 0 pwl(0 {settled*vdd} {en_at+2*tclk} {settled*vdd} {en_at+2*tclk+0.2n} 0)
+XOLDO ldo_en_core ldo_en_a preset_source vdd 0 sg13g2_or2_1
+XBRING ring_en_core ring_en_a vdd 0 sg13g2_buf_1
+VPOR por_source 0 pwl(0 {vdd} {en_at} {vdd} {en_at+0.2n} 0)
+XOCLR clr_core clr_a por_source vdd 0 sg13g2_or2_1
+XBARM arm_core arm_a vdd 0 sg13g2_buf_1
+
+.save v(xcore.vring) i(VSUP) i(VIBIAS) v(stop) v(clr_core) v(done_a) v(start_source) v(finished_a)
+

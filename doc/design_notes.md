@@ -229,3 +229,115 @@ complete. With the whole sensor at tt only, the CI run still took 80 minutes,
 because the power-up sequence bench (8.6 us) alone runs that long. The next
 cut is the device count: the window and the counter hold
 600 of the 695 devices, and every device is evaluated at every step.
+
+## Integration accuracy of the ring pair
+
+The whole-sensor decks integrate the two rings at a fixed step cap, and both
+the method and the cap move the ring periods. We reran the ring pair with the
+circuit and measures of benches/ring_pair.sp at tt, slow_cold and fast_hot and
+with the integration setting swapped, from schematic netlists. The runs were
+made by `make accuracy` (tclsh benches/ring_accuracy.tcl) on the working tree
+of commit d5a9695, one ngspice a setting and corner, in build/accuracy. The
+rows at 70 ps and those at reltol 1e-3 come from a second run of the same
+script with those three settings added.
+
+The cap is passed as both tstep and tmax of each tran, and in every run the
+largest accepted step at each of the five temperatures equals the cap, so each
+cap named below is the one that bound. Points are the accepted points of the
+five transients together, as ngspice's rusage counts them. CPU is user plus
+system time of the ngspice process, on a shared machine.
+
+### Reference
+
+The reference is trap at a 10 ps cap with reltol 1e-5. Trap at 5 ps read
+T_W/T_C 0.007 to 0.011 % higher at tt, within 0.02 %, so the reference has
+converged. Gear at 10 ps read the ratio 0.028 to 0.043 % low, outside 0.02 %.
+This is gear's own step error, which its 30 and 50 ps runs show growing faster
+than trap's, so trap was used. The difference moves the trimmed error by only
+0.004 C.
+
+### Trimmed error
+
+Each setting's N = 2 x 128 T_W / T_C is trimmed at 25 and 100 C by the real
+two-point line, with no quantisation, and then corrected by
+c2 (t - 25)(t - 100). c2 is fitted on the reference of the same corner as the
+bench fits it (-710, -989 and -563 ppm/C at tt, slow_cold and fast_hot) and is
+the same for every setting at that corner. The trimmed error is the largest
+|t - T| over the five temperatures, and the difference is that error less the
+reference's own. Ratio errors are against the reference at the same corner,
+over the five temperatures. Settings are at reltol 1e-4 unless named.
+
+| corner | setting | T_W at -20 / 125 C (ns) | T_C at -20 / 125 C (ns) | ratio error (%) | trimmed error (C) | difference (C) | points | CPU (s) |
+|---|---|---|---|---|---|---|---|---|
+| tt | trap 10 ps, 1e-5 (reference) | 7.484 / 9.026 | 3.878 / 3.383 | | 0.353 | | 85149 | 157 |
+| tt | trap 5 ps, 1e-5 | 7.484 / 9.026 | 3.877 / 3.383 | +0.007 to +0.011 | 0.352 | -0.001 | 170091 | 290 |
+| tt | gear 10 ps, 1e-5 | 7.485 / 9.026 | 3.879 / 3.385 | -0.043 to -0.028 | 0.357 | +0.004 | 86834 | 167 |
+| tt | gear 30 ps | 7.489 / 9.030 | 3.893 / 3.401 | -0.484 to -0.338 | 0.402 | +0.049 | 28760 | 60 |
+| tt | gear 50 ps | 7.498 / 9.037 | 3.915 / 3.426 | -1.133 to -0.777 | 0.460 | +0.106 | 18877 | 49 |
+| tt | gear 100 ps | 7.499 / 9.038 | 3.920 / 3.431 | -1.261 to -0.894 | 0.525 | +0.171 | 18328 | 64 |
+| tt | trap 30 ps | 7.485 / 9.027 | 3.881 / 3.388 | -0.119 to -0.079 | 0.369 | +0.016 | 28426 | 65 |
+| tt | trap 50 ps | 7.487 / 9.029 | 3.889 / 3.396 | -0.349 to -0.237 | 0.405 | +0.052 | 17154 | 44 |
+| tt | trap 100 ps | 7.493 / 9.033 | 3.900 / 3.407 | -0.629 to -0.471 | 0.538 | +0.184 | 11735 | 44 |
+| tt | trap 70 ps | 7.491 / 9.032 | 3.898 / 3.409 | -0.681 to -0.433 | 0.444 | +0.090 | 12613 | 36 |
+| tt | trap 50 ps, 1e-3 | 7.487 / 9.029 | 3.888 / 3.396 | -0.353 to -0.237 | 0.396 | +0.042 | 17075 | 38 |
+| tt | trap 70 ps, 1e-3 | 7.490 / 9.032 | 3.899 / 3.409 | -0.702 to -0.475 | 0.399 | +0.045 | 12225 | 34 |
+| slow_cold | trap 10 ps, 1e-5 (reference) | 9.005 / 10.685 | 6.310 / 5.254 | | 0.724 | | 85115 | 149 |
+| slow_cold | gear 30 ps | 9.010 / 10.688 | 6.320 / 5.266 | -0.193 to -0.104 | 0.739 | +0.016 | 28458 | 52 |
+| slow_cold | gear 50 ps | 9.020 / 10.694 | 6.337 / 5.287 | -0.525 to -0.265 | 0.746 | +0.022 | 17566 | 41 |
+| slow_cold | gear 100 ps | 9.041 / 10.704 | 6.375 / 5.318 | -1.011 to -0.627 | 0.853 | +0.129 | 12340 | 44 |
+| slow_cold | trap 30 ps | 9.006 / 10.685 | 6.312 / 5.257 | -0.043 to -0.024 | 0.727 | +0.003 | 28425 | 55 |
+| slow_cold | trap 50 ps | 9.009 / 10.687 | 6.317 / 5.262 | -0.129 to -0.070 | 0.731 | +0.008 | 17098 | 40 |
+| slow_cold | trap 100 ps | 9.019 / 10.695 | 6.335 / 5.285 | -0.490 to -0.246 | 0.751 | +0.027 | 8818 | 26 |
+| slow_cold | trap 70 ps | 9.012 / 10.690 | 6.323 / 5.270 | -0.255 to -0.138 | 0.760 | +0.036 | 12286 | 30 |
+| slow_cold | trap 50 ps, 1e-3 | 9.008 / 10.687 | 6.317 / 5.262 | -0.130 to -0.073 | 0.738 | +0.014 | 17070 | 34 |
+| slow_cold | trap 70 ps, 1e-3 | 9.012 / 10.689 | 6.323 / 5.270 | -0.259 to -0.139 | 0.775 | +0.051 | 12224 | 31 |
+| fast_hot | trap 10 ps, 1e-5 (reference) | 6.267 / 7.705 | 2.475 / 2.260 | | 0.256 | | 86153 | 156 |
+| fast_hot | gear 30 ps | 6.273 / 7.710 | 2.497 / 2.285 | -1.011 to -0.791 | 0.280 | +0.024 | 30008 | 69 |
+| fast_hot | gear 50 ps | 6.276 / 7.714 | 2.508 / 2.300 | -1.578 to -1.185 | 0.498 | +0.242 | 24575 | 78 |
+| fast_hot | gear 100 ps | 6.276 / 7.714 | 2.507 / 2.298 | -1.543 to -1.167 | 0.718 | +0.462 | 25094 | 96 |
+| fast_hot | trap 30 ps | 6.269 / 7.706 | 2.480 / 2.268 | -0.297 to -0.207 | 0.294 | +0.038 | 28443 | 65 |
+| fast_hot | trap 50 ps | 6.271 / 7.709 | 2.490 / 2.281 | -0.847 to -0.569 | 0.270 | +0.014 | 17603 | 48 |
+| fast_hot | trap 100 ps | 6.272 / 7.709 | 2.491 / 2.283 | -0.946 to -0.601 | 0.522 | +0.266 | 16470 | 59 |
+| fast_hot | trap 70 ps | 6.272 / 7.709 | 2.490 / 2.283 | -0.928 to -0.538 | 0.271 | +0.015 | 16290 | 57 |
+| fast_hot | trap 50 ps, 1e-3 | 6.271 / 7.709 | 2.492 / 2.282 | -0.880 to -0.618 | 0.347 | +0.091 | 17075 | 43 |
+| fast_hot | trap 70 ps, 1e-3 | 6.275 / 7.713 | 2.511 / 2.303 | -1.749 to -1.330 | 0.640 | +0.384 | 12225 | 33 |
+
+### Setting for the whole-sensor decks
+
+The whole-sensor decks integrate with trap at a 50 ps cap and reltol 1e-3.
+Its trimmed error stays within 0.1 C of the reference's at every corner
+(+0.042, +0.014 and +0.091 C at tt, slow_cold and fast_hot). On the ring pair
+alone the script names trap at 70 ps and 1e-4 the cheapest (41189 points over
+the three corners against 51220 for trap at 50 ps and 1e-3), because the ring
+pair's points are set by the cap at either tolerance. The whole sensor is not:
+1 us of it at tt took 48555 accepted points at 50 ps and 1e-4 against 25339 at
+50 ps and 1e-3, and 20572 at 70 ps and 1e-3 (cost runs of benches/tsense.cir
+in build/convert, logic view, one run each). At 1e-4 the sensor costs about
+twice as much at either cap, and trap at 70 ps and 1e-3 leaves +0.384 C at
+fast_hot, so 50 ps at 1e-3 is the cheapest setting that holds. Trap at 30 ps
+and gear at 30 ps also stay within 0.1 C, but take 85294 and 87226 points on
+the ring pair. Gear at 50 ps leaves +0.106 C at tt and +0.242 C at fast_hot,
+and trap at 100 ps leaves +0.184 C at tt and +0.266 C at fast_hot.
+
+Trap at 50 ps still reads the ratio 0.24 to 0.35 % low at tt and 0.57 to
+0.85 % low at fast_hot, so N reads 0.3 to 7.4 LSB under the reference. Most
+of that is a common factor, and the two-point trim also takes out the part
+that changes linearly with temperature. What it leaves is the bend of the
+error over temperature, which moves the trimmed error by at most 0.052 C. The
+ratio error spreads more over temperature with gear than with trap at every
+cap and corner.
+
+Gear takes more points than trap at 50 and 100 ps at every corner. At those
+caps its truncation-error control, rather than the cap, sets most of its
+steps. At tt gear took about as many points at 100 ps as at 50 ps, and at
+fast_hot it took more.
+
+These figures replace, as the record, the earlier single measurement at tt on
+a stiff 0.89 V rail, which read the ratio 0.23 % low with trap at 50 ps and
+1.0 % low with gear at 50 ps. The new runs read 0.24 to 0.35 % and 0.78 to
+1.13 % low at tt, and the two outer corners are added.
+
+The record covers the ring pair alone at reltol 1e-4 and 1e-3. The counter,
+whose first stages have faster edges than the level shifters that load the
+rings here, is not part of it. The view check (view_check) compares the whole
+sensor in both views at this setting.
