@@ -8,7 +8,7 @@ NETLISTS := $(patsubst cells/%.sch,$(BUILD)/netlist/%.spice,$(CELLS))
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists rtl convert nominal accuracy test own-tests signoff clean
+.PHONY: all netlists rtl convert cost nominal accuracy test own-tests signoff clean
 
 all: netlists rtl
 
@@ -36,6 +36,12 @@ rtl: $(BUILD)/rtl/tsense_ctrl.vvp
 VIEW ?= logic
 convert: netlists rtl
 	tclsh benches/convert.tcl $(VIEW)
+
+# COST OF THE WHOLE SENSOR
+# 1 us at tt and slow_cold in each view, four runs side by side, for the
+# README. Run it on an otherwise idle machine.
+cost: netlists rtl
+	tclsh benches/cost.tcl
 
 # CURVATURE FIT
 # The ring pair at each process corner and with the passives opposite to the

@@ -62,7 +62,10 @@ proc deck {view} {
     }
     set lines [split [slurp $source] \n]
     set stdcells [file join $env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
-    set text "[lindex $lines 0] ($view view)\n.include $env(SIGNOFF_HEADER)\n.include $netlist\n.include $stdcells\n"
+    if {[catch {views::delay_params $env(SIGNOFF_CORNER)} delays]} {
+        fail $delays
+    }
+    set text "[lindex $lines 0] ($view view)\n.include $env(SIGNOFF_HEADER)\n.include $netlist\n$delays\n.include $stdcells\n"
     set threads 0
     foreach line [lrange $lines 1 end] {
         if {[regexp {^\.include\s+(spice/\S+)\s*$} $line -> path]} {
@@ -122,8 +125,8 @@ foreach view {transistor logic} {
     set runs($view) [start $view]
 }
 foreach view {transistor logic} {
-    set text($view) [finish $view $runs($view)]
-    if {[catch {views::codes $text($view) $view $slots} result]} {
+    set logs($view) [finish $view $runs($view)]
+    if {[catch {views::codes $logs($view) $view $slots} result]} {
         fail $result
     }
     lassign $result codes($view) errors($view)
@@ -139,7 +142,7 @@ puts "count errors: transistor $errors(transistor), logic $errors(logic)"
 # FIGURES
 # The block's own figures come from the transistor run.
 foreach name {parity_odd parity_even count_errors counter_idd_ua} {
-    if {![regexp -line "^$name = (\[-+0-9.eE\]+)\\s*\$" $text(transistor) -> value]} {
+    if {![regexp -line "^$name = (\[-+0-9.eE\]+)\\s*\$" $logs(transistor) -> value]} {
         fail "the transistor view printed no $name"
     }
     puts "$name = $value"

@@ -117,3 +117,71 @@ proc measure::spread {conversions} {
     measure::require measure::spread {[llength $codes] >= 2} "fewer than two conversions"
     return [expr {[tcl::mathfunc::max {*}$codes] - [tcl::mathfunc::min {*}$codes]}]
 }
+
+# OPERATING-POINT SWEEP
+# text: the log of op_sweep.cir, cases opened by "OP_CASE supply=V temp=C".
+# Returns cases, worst rail error (V) and the failed cases with their reasons.
+# A case fails when either analysis failed or left no fresh plot, when a
+# logic node of the core is not low after clear, or when the rail is more than
+# 20 mV off VREF.
+proc measure::op_value {section name} {
+    foreach line [split $section \n] {
+        if {[regexp {^(\S+)\s*=\s*([-+0-9.eE]+)\s*$} $line -> key number] && $key eq $name} {
+            return $number
+        }
+    }
+    return ""
+}
+
+proc measure::op_cases {text vref failures {expected 0}} {
+    set sections [lrange [split [string map [list "OP_CASE " \x01] $text] \x01] 1 end]
+    measure::require measure::op_cases {[llength $sections] > 0} "the log holds no case"
+    if {$expected > 0} {
+        measure::require measure::op_cases {[llength $sections] == $expected} \
+            "[llength $sections] cases in the log, $expected planned"
+    }
+    set failed {}
+    set worst 0.0
+    set plots {}
+    foreach section $sections {
+        if {![regexp {^supply=([0-9.]+) temp=(-?[0-9]+)} $section -> supply temp]} {
+            error "measure::op_cases: unreadable case: [string range $section 0 60]"
+        }
+        set why {}
+        foreach pattern $failures {
+            if {[regexp $pattern $section line]} {
+                lappend why [string trim $line]
+            }
+        }
+        set found [regexp -all -inline {OP_PLOT (\S+)} $section]
+        lassign [list [lindex $found 1] [lindex $found 3]] op_plot tran_plot
+        if {![string match op* $op_plot] || $op_plot in $plots} {
+            lappend why "no operating point of its own ($op_plot)"
+        }
+        if {![string match tran* $tran_plot] || $tran_plot in $plots} {
+            lappend why "no transient of its own ($tran_plot)"
+        }
+        lappend plots $op_plot $tran_plot
+        foreach node {v(stop) v(count0) v(count11) v(ovf) v(xcore.open) v(xcore.closed)} {
+            set level [op_value $section $node]
+            if {$level eq "" || $level > 0.1 * $supply} {
+                lappend why "$node = $level, not low after clear"
+            }
+        }
+        set rail [op_value $section v(xcore.vring)]
+        if {![regexp {OP_RAIL rail=([-+0-9.eE]+)} $section -> rail_end]} {
+            set rail_end ""
+        }
+        foreach figure [list $rail $rail_end] {
+            if {$figure eq "" || abs($figure - $vref) > 0.02} {
+                lappend why "rail $figure V against VREF $vref V"
+            } else {
+                set worst [expr {max($worst, abs($figure - $vref))}]
+            }
+        }
+        if {[llength $why]} {
+            lappend failed "${supply}_$temp" $why
+        }
+    }
+    return [dict create cases [llength $sections] worst_rail $worst failed $failed]
+}

@@ -26,6 +26,10 @@ option method=trap reltol=1e-3
 foreach supply 1.14 1.26
   alterparam vsup=$supply
   reset
+  * Newton's first iteration from zero overflows to NaN in these devices, and
+  * the gmin steps after it then fail by chance. It is skipped, and a 1 pA/V
+  * shunt stays on every node. reset clears options, so they follow it.
+  option noopiter gshunt=1e-12
   foreach celsius -20 -15 -10 -5 0 5 10 15 20 25 30 35 40 45 50 55 60 65 70 75 80 85 90 95 100 105 110 115 120 125
     option temp=$celsius
     echo "OP_CASE supply=$supply temp=$celsius"

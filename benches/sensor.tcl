@@ -11,6 +11,14 @@ namespace eval sensor {
     variable step_ps 50             ;# step cap, from the integration record
     variable made {}                ;# images and view netlists of this bench
 
+    # Corners for runs outside signoff: .lib sections, vdd, temperature
+    variable corner tt
+    variable corners {
+        tt        {{mos_tt mos_tt res_typ cap_typ hbt_typ dio_tt} 1.2 25}
+        slow_cold {{mos_ss mos_ss res_wcs cap_wcs hbt_wcs dio_ss} 1.14 -20}
+        fast_hot  {{mos_ff mos_ff res_bcs cap_bcs hbt_bcs dio_ff} 1.26 125}
+    }
+
     # Lines of an ngspice log that void a run
     variable failures {
         {(?n)^\s*Error\b.*$}
@@ -22,8 +30,9 @@ namespace eval sensor {
 source [file join $sensor::root benches views.tcl]
 
 # SETTING
-# Under signoff the header and netlist come from the run. Alone (make convert)
-# the typical corner is written here from the kit.
+# Under signoff the header and netlist come from the run. Alone (make convert,
+# make cost) the corner's header is written here from the kit, as signoff
+# writes it.
 proc sensor::setting {} {
     variable root
     global env
@@ -37,15 +46,21 @@ proc sensor::setting {} {
             dir $env(SIGNOFF_DIR) temp $env(SIGNOFF_TEMP) corner $env(SIGNOFF_CORNER)]
     }
 
-    set dir [file join $root build convert]
+    variable corner
+    variable corners
+    if {![dict exists $corners $corner]} {
+        error "sensor: unknown corner \"$corner\", expected [join [dict keys $corners] {, }]"
+    }
+    lassign [dict get $corners $corner] sections vdd temp
+    set dir [file join $root build convert $corner]
     file mkdir $dir
     set models $env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models
     set header [file join $dir header.spice]
     set file [open $header w]
-    foreach {part section} {MOSlv mos_tt MOShv mos_tt RES res_typ CAP cap_typ HBT hbt_typ DIO dio_tt} {
+    foreach part {MOSlv MOShv RES CAP HBT DIO} section $sections {
         puts $file ".lib $models/corner$part.lib $section"
     }
-    puts $file ".option seed=1 method=gear reltol=1e-4\n.temp 25\n.param vdd=1.2\n.param vref=0.89\n.param ibias=2e-06"
+    puts $file ".option seed=1 method=gear reltol=1e-4\n.temp $temp\n.param vdd=$vdd\n.param vref=0.89\n.param ibias=2e-06"
     close $file
 
     set netlist [file join $dir cells.spice]
@@ -61,7 +76,7 @@ proc sensor::setting {} {
         close $part
     }
     close $file
-    return [dict create header $header netlist $netlist dir $dir temp 25 corner tt]
+    return [dict create header $header netlist $netlist dir $dir temp $temp corner $corner]
 }
 
 # CONTROL IMAGE
@@ -180,6 +195,7 @@ proc sensor::prepare {name args} {
     puts $file "* $name: [dict get $setting corner], ${-view} view, written by benches/sensor.tcl"
     puts $file ".include [dict get $setting header]"
     puts $file ".include $cells"
+    puts $file [views::delay_params [dict get $setting corner]]
     foreach level $levels {
         puts $file ".include $level"
     }

@@ -41,6 +41,10 @@ set xtrtol=7
 * ring pair within 0.1 C of a 10 ps, 1e-5 reference at every corner, at half
 * the cost of 1e-4 (doc/design_notes.md, integration accuracy).
 option method=trap reltol=1e-3
+* Newton's first iteration from zero overflows to NaN in these devices, and
+* the gmin steps after it then fail by chance. It is skipped, and a 1 pA/V
+* shunt stays on every node, far below the leakage of any of them.
+option noopiter gshunt=1e-12
 stop when v(finished_a) > 0.5
 tran $&run_step $&run_stop
 

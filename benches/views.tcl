@@ -2,6 +2,25 @@
 
 namespace eval views {
     variable root [file dirname [file dirname [file normalize [info script]]]]
+
+    # Slowest clock-to-output and clear-to-output delays of the transistor
+    # tff at each corner, over -20 and 125 C, in ps. Measured with the tff
+    # loaded as in the counter (next stage's clock and an output NOR).
+    variable tff_delays {
+        tt        {209 149}
+        slow_cold {305 209}
+        fast_hot  {150 111}
+    }
+}
+
+# .param lines that set the tff logic view's delays to the corner's own
+proc views::delay_params {corner} {
+    variable tff_delays
+    if {![dict exists $tff_delays $corner]} {
+        error "views: no tff delays for corner \"$corner\", only for [join [dict keys $tff_delays] {, }]"
+    }
+    lassign [dict get $tff_delays $corner] clock clear
+    return ".param tff_clock_delay=${clock}p tff_clear_delay=${clear}p"
 }
 
 # The logic view of CELL is spice/CELL_logic.spice.

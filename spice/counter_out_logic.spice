@@ -12,11 +12,17 @@ CB B VSS 0.8f
 * 300 ps with 200 ps edges into the 20 fF wire to the control. The control
 * reads the count at least three clock cycles after the window closes, so
 * the figure only has to be of the right order.
-ABRIDGE [A B] [in_a in_b] out_to_digital
+ABRIDGE [%vd(A half) %vd(B half)] [in_a in_b] out_to_digital
 AGATE [in_a in_b] state out_nor
-AOUT [state] [Y] out_to_analog
+AOUT [state] [level] out_to_level
 
-.model out_to_digital adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
+* SUPPLY REFERENCE
+* The threshold and the output level follow the cell's own VDD and VSS, as in
+* the logic view of the tff.
+EHALF half VSS VDD VSS 0.5
+BY Y VSS V=V(VDD,VSS)*V(level)
+
+.model out_to_digital adc_bridge in_low=0 in_high=0 rise_delay=1p fall_delay=1p
 .model out_nor d_nor rise_delay=200p fall_delay=200p input_load=0
-.model out_to_analog dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=0 t_rise=200p t_fall=200p
+.model out_to_level dac_bridge out_low=0 out_high=1 out_undef=0.5 input_load=0 t_rise=200p t_fall=200p
 .ends

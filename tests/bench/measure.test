@@ -144,4 +144,67 @@ test spread-too-few {one conversion is no spread} -body {
 
 source [file join $root trim nominal.tcl]
 
+# OPERATING-POINT SWEEP
+set op_failures {{(?n)^\s*Error\b.*$} {(?n)^.*[Tt]imestep too small.*$}}
+
+proc op_case {supply temp op tran args} {
+    set levels [dict merge {v(xcore.vring) 0.8902 v(stop) 1e-7 v(count0) 0 v(count11) 0 v(ovf) 0
+        v(xcore.open) 2e-7 v(xcore.closed) 2e-7 rail 0.8901 extra {}} $args]
+    set text "OP_CASE supply=$supply temp=$temp\n[dict get $levels extra]OP_PLOT $op\n"
+    foreach node {v(xcore.vring) v(stop) v(count0) v(count11) v(ovf) v(xcore.open) v(xcore.closed)} {
+        append text "$node = [dict get $levels $node]\n"
+    }
+    append text "OP_PLOT $tran\nOP_RAIL rail=[dict get $levels rail]\nOP_DONE\n"
+    return $text
+}
+
+test op-good {two good cases pass, and the worst rail error is the larger} -body {
+    set text [op_case 1.14 -20 op1 tran1][op_case 1.26 125 op2 tran2 v(xcore.vring) 0.8931]
+    set result [measure::op_cases $text 0.89 $op_failures 2]
+    list [dict get $result cases] [format %.4f [dict get $result worst_rail]] [dict get $result failed]
+} -result {2 0.0031 {}}
+
+test op-worst-either-order {the worst rail error does not depend on the order of cases} -body {
+    set text [op_case 1.26 125 op1 tran1 v(xcore.vring) 0.8931][op_case 1.14 -20 op2 tran2]
+    format %.4f [dict get [measure::op_cases $text 0.89 $op_failures] worst_rail]
+} -result 0.0031
+
+test op-error-line {an error line fails its own case only} -body {
+    set text [op_case 1.14 -20 op1 tran1 extra "Error: Transient op failed, timestep too small\n"][op_case 1.14 -15 op2 tran2]
+    set op_failed [dict get [measure::op_cases $text 0.89 $op_failures] failed]
+    list [lindex $op_failed 0] [llength $op_failed]
+} -result {1.14_-20 2}
+
+test op-stale-plot {a case that left the previous plot current fails} -body {
+    set text [op_case 1.14 -20 op1 tran1][op_case 1.14 -15 op1 tran2]
+    lindex [dict get [measure::op_cases $text 0.89 $op_failures] failed] 0
+} -result 1.14_-15
+
+test op-node-high {a logic node high after clear fails} -body {
+    set text [op_case 1.26 40 op1 tran1 v(count11) 1.25]
+    lindex [dict get [measure::op_cases $text 0.89 $op_failures] failed] 1
+} -match glob -result {*v(count11) = 1.25, not low after clear*}
+
+test op-rail-off {a rail 25 mV off VREF fails, 15 mV does not} -body {
+    set text [op_case 1.26 40 op1 tran1 rail 0.865][op_case 1.26 45 op2 tran2 rail 0.875]
+    dict get [measure::op_cases $text 0.89 $op_failures] failed
+} -match glob -result {1.26_40 *rail 0.865 V against VREF 0.89 V*}
+
+test op-missing-value {a node that the log does not print fails} -body {
+    set text [string map {"v(ovf) = 0\n" ""} [op_case 1.14 0 op1 tran1]]
+    lindex [dict get [measure::op_cases $text 0.89 $op_failures] failed] 1
+} -match glob -result {*v(ovf) = , not low after clear*}
+
+test op-count {fewer cases than planned fail the sweep} -body {
+    measure::op_cases [op_case 1.14 0 op1 tran1] 0.89 $op_failures 60
+} -returnCodes error -match glob -result {*1 cases in the log, 60 planned*}
+
+test op-empty {a log with no case fails} -body {
+    measure::op_cases "ngspice stopped\n" 0.89 $op_failures
+} -returnCodes error -match glob -result {*holds no case*}
+
+test op-garbled {an unreadable case line fails} -body {
+    measure::op_cases "OP_CASE supply=high temp=cold\n" 0.89 $op_failures
+} -returnCodes error -match glob -result {*unreadable case*}
+
 cleanupTests

@@ -192,4 +192,13 @@ test mismatches-slots {views with different slots fail} -body {
 } -returnCodes error -match glob -result {*different slots}
 
 file delete -force $work
+# DELAYS OF THE LOGIC VIEW
+test delays-per-corner {each corner gets its own slowest delays} -body {
+    list [views::delay_params slow_cold] [views::delay_params fast_hot]
+} -result {{.param tff_clock_delay=305p tff_clear_delay=209p} {.param tff_clock_delay=150p tff_clear_delay=111p}}
+
+test delays-unknown-corner {a corner with no measured delays fails} -body {
+    views::delay_params nocorner
+} -returnCodes error -match glob -result {*no tff delays for corner "nocorner"*}
+
 cleanupTests

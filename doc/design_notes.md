@@ -137,11 +137,143 @@ times steps. We took the cuts in the planned order:
   run stopped with too small a timestep where the rings start.
 - Runs end when done first rises, and each temperature or supply point is its
   own process.
-- The transfer bench converts once at each trim temperature. Production trim
-  averages four conversions at 25 and 100 C, against the half-LSB quantisation
-  at each trim point. The averaging is meant to be shown on the real-number
-  model, which is not built yet, so the transfer figures carry the full
-  quantisation of a single reading.
+
+### Logic view of the counting chain
+
+Every tff and the counter's 13 output drivers now take an XSPICE logic view
+in the whole-sensor benches (spice/tff_logic.spice,
+spice/counter_out_logic.spice), and the bench's control inputs reach the
+control's bridge without kit buffers. 1 us of the core at tt, 25 C (trap,
+50 ps cap, reltol 1e-3) then took 24683 accepted points and 97 to 117 s of
+one core, against 24438 points and 376 s wholly on transistors (cost runs of
+benches/tsense.cir in build/convert, one run each, with other runs on the
+machine). The logic view saves devices, not steps: a copy whose ripple
+stages never toggled took the same 24502 points, so the steps are set by the
+ring edges and not by the bridges. At 1e-4 the same microsecond took 48555
+points.
+
+## Whole-sensor benches
+
+### The tff logic view never toggled
+
+ngspice node names are not case sensitive, so the bridge's digital node `ck`
+was the analog port CK, and the bridge drove its own input. The digital nodes
+are now named clock, clear, state and state_b.
+
+### The logic view was silently not used
+
+ngspice keeps the first of two `.subckt` definitions of one name and only
+warns about the rest, so an appended logic view left every tff on
+transistors. benches/views.tcl removes the transistor block and includes the
+logic view in its place, and fails unless there is exactly one block with the
+same ports.
+
+### The overflow flag shared its net with the OVF port
+
+The counter's flag flop drove a net named ovf, which is the port OVF, so its
+output and the OVF output driver were one node. On transistors the two only
+fought after an overflow, which no bench reaches, so nothing showed it. With
+both in logic views, two bridge outputs on one node made the matrix singular
+at the operating point. The flag's nets are now overflow and overflow_b.
+
+### The co-simulated control runs one analysis a process
+
+A second analysis in one ngspice process stops Icarus with "This VVP
+simulation has already run and can not be reused". The operating-point sweep
+needs 60 analyses, so op_sweep.cir holds the control in reset with constant
+lows on its outputs, which is what the control drives at the operating point
+and for the first 20 ns of every run.
+
+### ngspice's notes landed out of order in the logs
+
+With stdout redirected to a file, echo lines were buffered while the solver's
+notes on stderr were not, so a note could appear under the wrong case of the
+sweep. Every run now starts ngspice under `stdbuf -oL`.
+
+### The settled start is not settled
+
+A settled start holds the LDO on with the rings stopped and its dummy load on,
+and hands the rail to the rings at en. The dummy draws ten times IBIAS, about
+20 uA, while the rings draw 15 to 30 uA, so the rail steps at the handover and
+settles with the loop's slow tail. Measured on the logic view (1.6 us runs of
+benches/tsense.cir with the rail written out): +6 mV at tt and 25 C, +30 mV at
+slow_cold and -20 C, -31 mV at fast_hot and 125 C, each peaking about 200 ns
+after en. 640 ns after en the rail was still 0.8 mV, 2.5 mV and 6.5 mV from
+final, against a sensitivity of 0.65 LSB/mV (ring pair at tt, VREF 0.885 and
+0.895 V). The transfer bench, whose readings are absolute, now waits 2 us
+before its first conversion. The supply, ripple and view benches and the
+transistor current run compare runs made alike, so the common settling error
+cancels in them and they keep 640 ns. The product itself is not affected,
+because en raises LDO_EN and RING_EN together and ready waits 200 cycles.
+
+### Operating point lost in the supply bench at fast_hot
+
+The first cut held clr low at the operating point, so every window flop and
+latch of the core had more than one solution. clr is now held until en
+rises. That alone did not cure it: the operating-point sweep (op_sweep) still
+failed at 3 of its 60 points at fast_hot, 10 at slow_cold and 3 at tt. The
+cause is in the solver's start, not in the circuit. With `set ngdebug`,
+Newton's first iteration from zero overflows to NaN in every view, and does
+so already for a chain of eight sg13_lv inverters or a stopped ring on an
+ideal rail. Dynamic gmin stepping then reaches the true solution at 1e-12 S,
+fails the last step to 0 S by chance (a 1 Gohm resistor anywhere moved the
+outcome either way), and every later method fails after it. The solution at
+1e-12 S was the true operating point: as a nodeset, plain Newton converged on
+it at once. The whole-sensor decks now skip the first iteration and keep a
+1e-12 S shunt on every node (`option noopiter gshunt=1e-12`, set after
+`reset` in the sweep because reset clears options), and all 180 points of the
+sweep converged at the first gmin pass.
+
+### The logic views took their levels from the corner, not from their supply
+
+Their input thresholds and output levels were the corner's vdd parameter, so
+at the sweep's 1.14 V points at fast_hot every tff output sat at 1.26 V on a
+1.14 V supply, and the levels stayed at full swing while source stepping
+ramped the supply down. The views now switch at half their own VDD and drive
+their outputs to it (spice/tff_logic.spice, spice/counter_out_logic.spice),
+with the same delays.
+
+### One tff delay for every corner broke the window at fast_hot
+
+The tff logic view first used the slowest delay of the transistor cell over
+all corners (305 ps, slow_cold), also at fast_hot, where the transistor cell
+takes 150 ps. The window divider ripples through eight stages after a falling
+W edge and the closing flop samples half a W period later, 3.1 ns at fast_hot
+and -20 C. 8 x 305 ps left too little of it, and the transfer bench at
+fast_hot read -20 C about 5 LSB high against the other temperatures (646
+where the ring pair predicts 641 from the 25 to 125 C readings), which is the
+2 T_W / T_C = 5.0 LSB of one more W period. Its trim error was 4 C. The views
+now take the slowest delays of the corner that they run at (benches/views.tcl,
+measured at -20 and 125 C on the transistor cell). The view check converts
+only at the corner's own temperature (125 C at fast_hot, where half a W
+period is 3.9 ns), so it could not see this.
+
+## Trim
+
+### A fixed curvature coefficient left 1.8 C at slow_cold
+
+The ratio of the two ring periods bends with the MOS corner, so tt's
+coefficient (-703 ppm/C) left +1.8 C at -20 C at slow_cold. The coefficient is
+now the third trim word, trim_curve, written by the two-point trim from
+q = r2 / r1 by the line c2 = c2_0 + k_2 (q - q_0). `make nominal` fits the
+line over ring-pair runs at 25 C (schematic, gear, reltol 1e-4) at tt, ss and
+ff with both sets of passives, sf and fs, through trim/corners.toml:
+
+| corner | q | run's c2 (ppm/C) | line's c2 (ppm/C) | residual (ppm/C) | at -20 C (C) |
+|---|---|---|---|---|---|
+| tt | 1.180218 | -703.51 | -735.55 | +32.04 | 0.173 |
+| ss, wcs | 1.200226 | -987.27 | -964.55 | -22.71 | -0.123 |
+| ss, bcs | 1.200115 | -976.27 | -963.29 | -12.98 | -0.070 |
+| ff, bcs | 1.163584 | -548.50 | -545.15 | -3.35 | -0.018 |
+| ff, wcs | 1.163822 | -564.29 | -547.88 | -16.41 | -0.089 |
+| sf | 1.178348 | -751.64 | -714.14 | -37.50 | -0.203 |
+| fs | 1.185435 | -734.35 | -795.26 | +60.92 | 0.329 |
+
+The line (c2_0 = -7.3555e-4 per C, k_2 = -1.14461e-2 per C, q_0 = 1.180218)
+leaves at most 61 ppm/C, 0.33 C at -20 C, at fs. The trim words at these
+corners run from -142 to -254, well inside the 10-bit range. One LSB of noise
+on r2 moves the word by about 6 (25 ppm/C). The one-point trim keeps the tt
+run's own word, -184.
 
 ## LDO
 
@@ -205,30 +337,6 @@ Shorting the series resistor took the margin only to 44.9 deg at slow_cold
 and left 47.7 to 49.1 deg elsewhere, too close to the limit to be a dependable
 fault. The planted fault is now Cc returned to VSS instead of VRING, which
 leaves 1.8 to 5.4 deg at every corner.
-
-## Open
-
-### Operating point lost in the supply bench at fast_hot (open)
-
-In the CI run the 1.20 V run of the supply bench at fast_hot (ff, 25 C) stopped
-at its initial point with too small a timestep, every node nan, so
-supply_shift has no figure at that corner and stays on the pending list. A
-2 ns trial of the same deck converged with rshunt 1e12 (the aid the LDO decks
-already use) and with reltol 1e-4. Neither has been run on the bench yet.
-
-### CI could not hold the whole sensor at three corners (DR10, open)
-
-After the cuts above, a conversion still costs about 20 core-minutes. The
-first CI run with every whole-sensor bench at every corner started 34 ngspice
-processes on 8 cores. After 35 minutes the transfer runs had simulated 0.5 to
-0.9 us of their 2 us, so the run would have taken well over two hours. CI now
-runs the whole sensor at tt only, and `make corners` runs transfer and supply
-at slow_cold and fast_hot. Their rows (conversion_time, resolution, trim2_error,
-function_corners and supply_shift) stay on the pending list until those runs
-complete. With the whole sensor at tt only, the CI run still took 80 minutes,
-because the power-up sequence bench (8.6 us) alone runs that long. The next
-cut is the device count: the window and the counter hold
-600 of the 695 devices, and every device is evaluated at every step.
 
 ## Integration accuracy of the ring pair
 
