@@ -5,7 +5,8 @@ The plan was reviewed before design work against the specification, by working
 concrete cases through it. The table keeps each fault that held, with its fix
 and the bench, row or test that covers it. Rows R1 to R3 come from a second
 reading of the plan, each checked against the built circuit or logic where it
-exists.
+exists. Rows DR12 to DR21 come from a review of the measured first cut and of
+the plan for corners, mismatch, layout, model and logic.
 
 .. list-table::
    :header-rows: 1
@@ -88,11 +89,10 @@ exists.
      - high
      - One sensor per process, a settled start, the compact tff in every
        counting stage, and the cost measured before the benches were fixed.
-       The measured cost (about 20 core-minutes a conversion) still breaks
-       the budget, so CI runs the whole sensor at tt only and `make corners`
-       runs the outer corners; their rows stay pending.
-     - README (measured cost of a conversion and of every bench);
-       doc/design_notes.md
+       The measured cost still broke the budget, which the second review
+       takes up (DR12, DR19, DR21).
+     - README (cost of 1 us of the sensor in each view, core-minutes of every
+       bench from a named CI run)
    * - DR11
      - A free-running control of kit flip-flops costs about 77 uA, so the
        macro draws about 140 uA.
