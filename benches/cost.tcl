@@ -8,7 +8,9 @@ set runs {}
 foreach corner {tt slow_cold} {
     set sensor::corner $corner
     foreach view {logic transistor} {
-        set folder [sensor::prepare cost_$view -stop_ns $length_ns -view $view]
+        # The settled start's bench load only moves the rail, not the cost,
+        # so these runs leave it at zero and skip its own short run.
+        set folder [sensor::prepare cost_$view -stop_ns $length_ns -view $view -preload 0]
         set script {cd "$1" && /usr/bin/time -f "cpu %U %S" -o cpu.txt stdbuf -oL ngspice -b "$2" > run.log 2>&1; echo "exit $?"}
         lappend runs $corner $view $folder [open |[list sh -c $script sh $folder $sensor::deck] r]
     }

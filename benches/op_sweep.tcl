@@ -11,7 +11,11 @@ for {set temp -20} {$temp <= 125} {incr temp 5} {
 }
 set vref $env(SIGNOFF_VREF)
 
-set folder [sensor::prepare op_sweep]
+# One process sweeps every case, so the settled start's bench load on the
+# rail, which follows the temperature, is left at zero. The LDO holds the
+# rail within 1 mV of it at every corner (about 77 ohm at fast_hot and
+# 125 C, for a load of at most about 10 uA).
+set folder [sensor::prepare op_sweep -preload 0]
 set text [sensor::run $folder [file join $here op_sweep.cir] -own]
 
 # CASES

@@ -11,10 +11,12 @@ set first 4400.0
 # RUNS
 # The power-up runs in the logic view. XSPICE parts draw no current, so the
 # macro's current comes from a second process that converts once from a
-# settled rail with the window and counter wholly on transistors.
+# settled rail with the window and counter wholly on transistors. Its
+# conversion starts 200 ns after en, when the preloaded rail is within 2 mV of
+# its running value, which moves the rings' current by under 0.5 %.
 set jobs [list sequence [sensor::prepare sequence -settled 0 -clock_ns $clock -start_at $first \
     -start_width [expr {2 * $clock}] -start_period $slot -conversions 2 -stop_ns [expr {$first + 2 * $slot + 200}]]]
-lappend jobs current [sensor::prepare current -clock_ns $clock -view transistor]
+lappend jobs current [sensor::prepare current -clock_ns $clock -view transistor -settle_ns 200 -start_at 100]
 set logs [sensor::run_all $jobs]
 set text [dict get $logs sequence]
 set conversions [sensor::take $text 2 "sequence"]

@@ -5,8 +5,8 @@ source [file join $here sensor.tcl]
 source [file join $here measure.tcl]
 
 # The fastest clock, because the reading does not depend on it. The runs
-# share the default settle after the rings start, and the shift compares them,
-# so the rail's common settling error cancels.
+# take the default settle (0.5 mV at most left at ready), and the shift
+# compares them, so most of what is left cancels as well.
 set clock 20.0
 
 set jobs {}

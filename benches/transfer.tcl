@@ -8,15 +8,15 @@ source [file join $here .. trim trim.tcl]
 # PLAN
 # One process a temperature. Production trim averages four conversions at
 # 25 and 100 C, which follow back to back with start held high. The readings
-# are absolute, so the rail gets 2 us after the rings start to settle within
-# about 0.5 mV (0.3 LSB) at every corner.
+# are absolute. The settled start carries the rings' mean load on the rail
+# until en (sensor::preload), so at ready, 640 ns after en, the rail is
+# within 0.5 mV (0.3 LSB) of its running value at every corner.
 set plan {-20 1 25 4 60 1 100 4 125 1}
-set settle 2000
 
 set jobs {}
 foreach {temp count} $plan {
     lappend jobs $temp [sensor::prepare transfer_[string map {- m} $temp] -temp $temp \
-        -conversions $count -settle_ns $settle -stop_ns [expr {$settle + 1000 + 2000 * $count}]]
+        -conversions $count -stop_ns [expr {$sensor::settled_ready_ns + 1000 + 2000 * $count}]]
 }
 
 # RUNS

@@ -18,6 +18,14 @@ XCORE vdd 0 vref ibias ldo_en_core ring_en_core clr_core arm_core stop
 + count0 count1 count2 count3 count4 count5 count6 count7 count8 count9 count10 count11
 + ovf tsense_core
 
+* SETTLED START
+* Until en the rail also carries the rings' mean current less the dummy
+* load's, measured by benches/rail_load.cir, so that it sits at its running
+* value when the rings take it over, as in the product at ready. The source
+* reaches the core's rail by its flattened name. preload is 0 for a start
+* from power-up.
+IPRELOAD xcore.vring 0 pwl(0 {preload} {en_at} {preload} {en_at+0.2n} 0)
+
 * CONTROL INPUTS
 * These reach only the control, which is logic, so they enter its bridge with
 * 0.2 ns edges and no driver cell. start rises at start_at for start_width,

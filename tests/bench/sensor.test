@@ -1,0 +1,95 @@
+package require tcltest
+namespace import ::tcltest::*
+
+# Run folders of benches/sensor.tcl and the settled start's preload. The
+# folders are written for tt under build/convert, as `make convert` writes
+# them; the rail load runs here are small stand-in decks, not the real one.
+
+set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+source [file join $root benches sensor.tcl]
+set sensor::corner tt
+
+set work [file join $root build tests sensor]
+file delete -force $work
+file mkdir [file join $work benches]
+
+proc slurp {path} {
+    set file [open $path]
+    set text [read $file]
+    close $file
+    return $text
+}
+
+# A stand-in for benches/rail_load.cir under another root, printing $line
+proc standin {line} {
+    set file [open [file join $::work benches rail_load.cir] w]
+    puts $file "stand-in rail load\nV1 a 0 1\nR1 a 0 1k\n.control\nop\n$line\n.endc\n.end"
+    close $file
+}
+
+proc with_root {script} {
+    set saved $sensor::root
+    set sensor::root $::work
+    try {
+        uplevel 1 $script
+    } finally {
+        set sensor::root $saved
+    }
+}
+
+test preload-bad-value {a -preload that is neither auto nor a number is refused before any folder is written} -body {
+    set folder [file join [dict get [sensor::setting] dir] test_preload_bad]
+    file delete -force $folder
+    set caught [catch {sensor::prepare test_preload_bad -preload lots} message]
+    list $caught $message [file exists $folder]
+} -result {1 {sensor::prepare: -preload takes auto or uA, got "lots"} 0}
+
+test preload-power-up {a start from power-up carries no preload} -body {
+    set folder [sensor::prepare test_preload_power -settled 0]
+    regexp -all -line {^\.param preload=0$} [slurp [file join $folder run.spice]]
+} -result 1
+
+test preload-given {a number is written as the preload in uA} -body {
+    set folder [sensor::prepare test_preload_given -preload -2.5]
+    regexp -all -line {^\.param preload=-2\.5u$} [slurp [file join $folder run.spice]]
+} -result 1
+
+test preload-auto-left-open {a settled start leaves the preload to sensor::preload} -body {
+    set folder [sensor::prepare test_preload_auto]
+    regexp -line {^\.param preload=} [slurp [file join $folder run.spice]]
+} -result 0
+
+test preload-measured {sensor::preload runs the rail load deck and appends its figure} -body {
+    set folder [sensor::prepare test_preload_measured]
+    standin {echo "preload_ua = 3.25"}
+    with_root {sensor::preload [list $folder]}
+    regexp -all -line {^\.param preload=3\.2500u$} [slurp [file join $folder run.spice]]
+} -result 1
+
+test preload-kept {a folder that has its preload is not run again} -body {
+    set folder [sensor::prepare test_preload_kept -preload 1]
+    file delete -force [file join $folder rail_load.log]
+    standin {echo "preload_ua = 9"}
+    with_root {sensor::preload [list $folder]}
+    list [file exists [file join $folder rail_load.log]] \
+        [regexp -all -line {^\.param preload=} [slurp [file join $folder run.spice]]]
+} -result {0 1}
+
+test preload-missing-figure {a rail load run that prints no figure fails and leaves run.spice as it was} -body {
+    set folder [sensor::prepare test_preload_missing]
+    set before [slurp [file join $folder run.spice]]
+    standin {echo "nothing here"}
+    set caught [catch {with_root {sensor::preload [list $folder]}} message]
+    list $caught $message [expr {[slurp [file join $folder run.spice]] eq $before}]
+} -result {1 {sensor: the run printed no preload_ua} 1}
+
+test preload-failed-run {a rail load run that ngspice cannot read fails} -body {
+    set folder [sensor::prepare test_preload_failed]
+    set file [open [file join $::work benches rail_load.cir] w]
+    puts $file "broken\nX1 a b nosuchcell\n.end"
+    close $file
+    set caught [catch {with_root {sensor::preload [list $folder]}} message]
+    list $caught [string match {sensor: ngspice*rail_load.log*} $message]
+} -result {1 1}
+
+cleanupTests

@@ -206,6 +206,41 @@ transistor current run compare runs made alike, so the common settling error
 cancels in them and they keep 640 ns. The product itself is not affected,
 because en raises LDO_EN and RING_EN together and ready waits 200 cycles.
 
+The wait cost 1.4 us of whole-sensor transient in each of the transfer
+bench's 15 processes, so the start was made settled instead. The cause is the
+load step: the dummy is a fixed mirror of IBIAS, about 23 uA, and the rings
+draw 14 uA at slow_cold and -20 C and 30 uA at fast_hot and 125 C. Until en,
+a bench current source on the rail (IPRELOAD in benches/tsense_bench.spice)
+now carries the difference, so the rail sits at its running value when the
+rings take it over, as it does in the product at ready. benches/rail_load.cir
+measures the difference in each run folder before the run, from the same
+run.spice, in about 15 s of one core: two copies of the LDO with the dummy on
+and off give the dummy's current from their supply currents, and the rings
+with their shifters on an ideal copy of the rail give theirs, averaged from
+50 to 450 ns. It read 22.49 and 29.94 uA (7.46 uA) at fast_hot and 125 C, and
+23.00 and 14.20 uA (-8.80 uA) at slow_cold and -20 C.
+
+Rail after en, from its value at the end of the run, in the logic view with
+the conversion held off (runs of benches/tsense.cir with the rail measured,
+working tree after commit d7f96ed):
+
+| case | preload (uA) | 200 ns (mV) | 640 ns (mV) | 1200 ns (mV) |
+|---|---|---|---|---|
+| fast_hot, 125 C | none | -30.6 | -8.0 | -1.45 |
+| fast_hot, 125 C | 8.5, from the rail's DC shift | +1.6 | +0.32 | +0.06 |
+| fast_hot, 125 C | 7.46, rail_load.cir | -1.9 | -0.47 | -0.03 |
+| slow_cold, -20 C | -8.80, rail_load.cir | -2.0 | +0.25 | 0.0 |
+
+The 8.5 uA row comes from the rail's DC shift between the settled start and
+the running rings, 0.66 mV, over the LDO's output resistance, 77 ohm (0.38 mV
+for 5 uA more load). rail_load.cir reads about 1 uA under that at fast_hot,
+which leaves 0.5 mV (0.3 LSB) at 640 ns, what the 2 us wait left before. The
+transfer bench therefore takes the default 640 ns again. At slow_cold the rail
+still dips 8 mV for about 50 ns as the rings start, which is over long before
+ready. The view check, whose two runs share the rail, starts its conversion
+200 ns after en. The operating-point sweep runs every temperature in one
+process and keeps the preload at zero, which moves the rail by under 1 mV.
+
 ### Operating point lost in the supply bench at fast_hot
 
 The first cut held clr low at the operating point, so every window flop and
@@ -274,6 +309,20 @@ leaves at most 61 ppm/C, 0.33 C at -20 C, at fs. The trim words at these
 corners run from -142 to -254, well inside the 10-bit range. One LSB of noise
 on r2 moves the word by about 6 (25 ppm/C). The one-point trim keeps the tt
 run's own word, -184.
+
+### The one-point trim misses its stretch limit at the outer corners
+
+The one-point trim reads the code at 25 C and keeps tt's gain and curvature
+words (trim/nominal.tcl). The transfer bench's runs before CI read 17 C of
+error at slow_cold and 14 C at fast_hot against the stretch limit of 3 C
+(signoff sim, working tree of commits d7f96ed and 51c39d6). The count's slope
+moves with the MOS corner, 1.08 LSB/C at slow_cold and 1.53 at fast_hot
+against 1.30 at tt between 25 and 100 C, so a fixed gain word is 17 to 20 %
+off, which over 100 C from the trim point is the error seen. The row is a
+stretch row, which gates nothing, and signoff prints it as missed. The code
+at 25 C tells the corner (410, 546 and 705 at slow_cold, tt and fast_hot), so
+a gain word predicted from it, fitted as the curvature line is, is the way to
+meet the row. It is not built and no attempt is recorded yet.
 
 ## LDO
 
