@@ -314,7 +314,7 @@ run's own word, -184.
 
 The one-point trim reads the code at 25 C and keeps tt's gain and curvature
 words (trim/nominal.tcl). The transfer bench's runs before CI read 17 C of
-error at slow_cold and 14 C at fast_hot against the stretch limit of 3 C
+error at slow_cold and 13 to 14 C at fast_hot against the stretch limit of 3 C
 (signoff sim, working tree of commits d7f96ed and 51c39d6). The count's slope
 moves with the MOS corner, 1.08 LSB/C at slow_cold and 1.53 at fast_hot
 against 1.30 at tt between 25 and 100 C, so a fixed gain word is 17 to 20 %
