@@ -19,7 +19,8 @@ sample)
         for stat in /proc/[0-9]*/stat; do
             pid=${stat#/proc/}
             pid=${pid%/stat}
-            read -r line < "$stat" 2>/dev/null || continue
+            # A process may end between the glob and the read
+            { read -r line < "$stat"; } 2>/dev/null || continue
             case $line in *"(ngspice)"*) ;; *) continue ;; esac
             rest=${line##*) }
             set -- $rest
@@ -32,12 +33,15 @@ sample)
     ;;
 report)
     [ -s "$out" ] || { echo "bench_cpu: no samples in $out" >&2; exit 1; }
-    # Last sample of each process, summed by bench; wall from first to last sample
+    # Last sample of each process, summed by bench and corner; wall from first to last sample
     awk -v ticks="$ticks" '
         {
             pid = $1; cpu[pid] = $2 / ticks; dir = $4
             bench = "other"
-            if (match(dir, /\/spec\/[^\/]+\//)) bench = substr(dir, RSTART + 6, RLENGTH - 7)
+            if (match(dir, /\/spec\/[^\/]+\/[^\/]+/)) {
+                split(substr(dir, RSTART + 6, RLENGTH - 6), part, "/")
+                bench = part[1] " " part[2]
+            }
             if (dir ~ /\/faults?\//) bench = "fault: " bench
             of[pid] = bench
             if (!(bench in first) || $3 < first[bench]) first[bench] = $3
@@ -50,7 +54,7 @@ report)
                 sum += total[bench]
             }
             printf "~all ngspice %12.1f\n", sum / 60
-        }' "$out" | sort | { printf "%-24s %12s %12s\n" bench core-min wall-min; sed 's/^~//'; }
+        }' "$out" | sort | { printf "%-24s %12s %12s\n" "bench corner" core-min wall-min; sed 's/^~//'; }
     ;;
 *)
     echo "bench_cpu: unknown mode $mode" >&2

@@ -34,6 +34,11 @@ let tw = vector(5)
 let tc = vector(5)
 let iring = vector(5)
 let k = 0
+* Newton's first iteration from zero overflows to NaN in a stopped ring, and
+* the gmin steps after it then fail by chance (at slow_cold one temperature
+* needed ngspice's transient fallback). It is skipped, and a 1 pA/V shunt
+* stays on every node, as in the whole-sensor decks.
+option noopiter gshunt=1e-12
 foreach t -20 25 60 100 125
   option temp=$t
   tran 20p 170n

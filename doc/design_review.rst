@@ -205,5 +205,9 @@ the plan for corners, mismatch, layout, model and logic.
        machine.
      - medium
      - A 200 core-minute budget with a fixed order of cuts that never drops a
-       row or a corner.
-     - README (core-minutes of every bench from a named CI run)
+       row or a corner. Logic views, a settled start with the rings' load
+       carried until en, and shorter block benches are taken; CI still took
+       277.6 core-minutes (commit 2bb2a4d), and fewer ring stages, the last
+       cut, is not taken. Not met.
+     - README (core-minutes of every bench from a named CI run);
+       doc/design_notes.md (CI over its budget); pending (ci_budget)

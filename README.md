@@ -10,8 +10,7 @@ ring W is built from two-high stacks of 0.35 um devices and slows down with
 temperature. The counted ring C is built from minimum-length plain inverters
 and speeds up. The window lasts 128 periods of W, and both edges of C are
 counted during it, so the raw code rises with temperature. The control
-corrects the code from the offset and gain trim words and a fixed curvature
-term.
+corrects the code from the offset, gain and curvature trim words.
 
 ```
             VREF  IBIAS
@@ -23,121 +22,128 @@ term.
            +-----------+      +-------->| ring_ref  |--->| lvl_   |--> counter --> COUNT[11:0], OVF
                                         +-----------+    | shift  |
                                                          +--------+
- clk, rst_n, en, start, trim_offset, trim_gain --> tsense_ctrl --> ready, busy, done, error, temp, raw
+ clk, rst_n, en, start, trim_offset, trim_gain, trim_curve --> tsense_ctrl --> ready, busy, done, error, temp, raw
 ```
 
 ## Results
 
-Every figure below comes from schematic netlists (no block is drawn yet) and
-from the CI run of commit 5d033bc, `signoff run signoff/tsense.toml`, unless a
-line says otherwise. In that run the whole-sensor deck wired the count bus to
-the control in reverse bit order (fixed in the next commit, and that run was
-not repeated). The whole-sensor codes below were therefore read from the run's
-logs with their 12 count bits put back in order, and the trim figures were
-recomputed from those codes by the product's own procedures
-(`measure::transfer`). signoff itself judged the reversed codes.
+Every figure in this section comes from schematic netlists (no block is drawn
+yet) and from the CI run of commit 2bb2a4d: .ci/run on a clean clone, 8
+cores, empty HOME, `signoff run signoff/tsense.toml` inside it. The row tables
+are signoff's own report of that run (build/signoff/tsense/spec/table.md and
+values.csv). The run ended SIGNOFF OPEN: 26 of 35 rows passed, and the 9 that
+failed are all on the pending list (supply_current and eight rows of parts not
+built yet); the planted fault was caught. The whole-sensor benches ran in the
+logic view of the counting chain.
 
-| row | limit | tt | slow_cold | fast_hot | source |
-|---|---|---|---|---|---|
-| raw code at -20 / 25 / 60 / 100 / 125 C | | 490 / 543 / 587 / 640 / 674 | not run in CI | not run in CI | transfer, bits reordered |
-| conversion_time (us) | 2.0 | 1.40 | not run in CI | not run in CI | transfer |
-| resolution (C/LSB) | 0.5 to 1.2 | 0.74 to 0.85 | not run in CI | not run in CI | transfer, bits reordered |
-| trim2_error (C) | 2.5 (stretch 1.5) | 1.0 | not run in CI | not run in CI | transfer, recomputed |
-| trim1_error (C), stretch | 3.0 | 2.0 | not run in CI | not run in CI | transfer, recomputed |
-| supply_shift (C) | 3.0 | 1.55 (542 / 543 / 544 at 1.14 / 1.20 / 1.26 V) | not run in CI | not run in CI | supply, bits reordered |
-| ripple_spread (LSB) | 2 | 0 (six phases, all 543) | | | ripple |
-| function_typical (LSB) | 1 | 0 (both 543, each done 1170 ns into its 2 us slot) | | | sequence |
-| supply_current (uA) | 100 | transistors only: 45.9; control not counted | | | sequence, pending |
-| ldo_stability (deg) | 45 | 58.6 | 54.8 | 59.0 | ldo_loop |
-| ldo_startup (us) | 10 | 2.00 | 2.21 | 1.97 | ldo_start |
-| rail within 1 mV before ready (us) | 4 | 2.61 | 2.74 | 2.73 | ldo_start |
-| model_agreement, trim cover, logic and flow rows | | not built | | | pending |
-
-The planted fault ldo_miller_to_vss (Miller capacitor returned to VSS) takes
-the phase margin to 1.8 to 5.4 deg at every corner, measured with the patch
-applied to a copy before CI. The whole list of open items is signoff/pending,
-which CI prints.
-
-## Block results
-
-The block benches below come from schematic runs through `signoff sim` at each
-corner, before the whole-sensor runs. Each bench sweeps the temperatures that
-it names inside the deck, so every corner reaches both ends of the range.
-
-| figure | tt | slow_cold | fast_hot | budget |
+| row | limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| ring_pair: T_W at -20 / 125 C (ns) | 7.49 / 9.03 | 9.01 / 10.69 | 6.27 / 7.71 | |
-| ring_pair: T_C at -20 / 125 C (ns) | 3.88 / 3.39 | 6.31 / 5.26 | 2.49 / 2.27 | |
-| ring_pair: count slope (LSB/C) | 1.21 to 1.40 | 0.97 to 1.18 | 1.45 to 1.63 | 0.9 to 1.9 |
-| ring_pair: window, 128 T_W (us) | 0.96 to 1.16 | up to 1.37 | up to 0.99 | 1.6 |
-| ring_pair: ring current (uA) | 21.6 | 15.3 | 29.9 | 23 |
-| ring_pair: residual after trim and curvature term (C) | 0.35 | 0.73 | 0.25 | |
-| ldo_loop: phase margin, stopped / running (deg) | 60.4 / 58.6 | 61.8 / 54.8 | 59.0 / 62.6 | 45 |
-| ldo_loop: OTA DC gain (dB) | 30.5 | 28.4 | 30.3 | 30 (not met) |
-| ldo_psr: rail ripple from 50 mV at 10 MHz (mV) | 1.85 | 1.33 | 2.76 | 5 |
-| ldo_psr: rail shift from 1.14 to 1.26 V (mV) | 0.12 | 0.40 | 0.08 | 1.2 |
-| ldo_start: to 1 % / to 1 mV (us) | 2.00 / 2.61 | 2.21 / 2.74 | 1.97 / 2.73 | 10 / 4 |
-| counter_parity: odd / even codes, count errors | 9 / 7, 0 | 6 / 10, 0 | 7 / 9, 0 | at least 1 / 1, 0 |
-| counter_parity: counter current at 440 MHz (uA) | 12.1 | 11.0 | 16.0 | 20 |
-| window_len: W periods in the window | 128 | 128 | 128 | 128 |
-| tff_toggle: highest clean clock (MHz) | 2800 | not rerun | not rerun | 660 |
+| conversion_time (us) | at most 2.0 | 1.40 | 1.64 | 1.24 |
+| resolution_coarse (C/LSB) | at most 1.2 | 0.833 | 1.029 | 0.709 |
+| resolution_fine (C/LSB) | at least 0.5 | 0.744 | 0.870 | 0.635 |
+| trim2_error (C) | at most 2.5 | 1 | 1 | 1 |
+| trim2_error_stretch (C) | at most 1.5 | 1 | 1 | 1 |
+| trim1_error_stretch (C) | at most 3.0 | 2 | 17, missed | 13, missed |
+| function_corners (LSB) | at least 1 | 33.25 | 28.75 | 39 |
+| supply_shift (C) | at most 3.0 | 0 | 0 | 1.30 |
+| ripple_spread (LSB) | at most 2 | 1 | | |
+| function_typical (LSB) | at most 1 | 0 | | |
+| supply_current (uA) | at most 100 | not measured, pending | | |
+| ldo_stability (deg) | at least 45 | 58.6 | 54.8 | 59.0 |
+| ldo_startup (us) | at most 10 | 2.00 | 2.21 | 1.97 |
+| trim_offset_cover, trim_gain_cover, model_agreement, logic and flow rows | | not built, pending | | |
 
-The tff figure at tt comes from `signoff sim signoff/tsense.toml tff_toggle
---corner tt` after the sweep was fixed. Before the fix the sweep stopped at its
-first step (1000 MHz) at every corner, so the other corners have no valid
-figure yet.
+trim1_error_stretch is a stretch row, which gates nothing: the one-point trim
+keeps tt's gain word, and the count's slope moves by about 20 % with the MOS
+corner (doc/design_notes.md). supply_current waits for the control's share
+from its routed netlist; the transistor part is below.
 
-window_len takes about 25 minutes a corner and is not part of CI. The whole
-sensor opens and closes its window in every transfer run, which covers it
-there. The LDO was also run at ff with 1.14 V and 125 C, and at ss and ff with
-the passives at the opposite corner. Its margin stayed at 53.5 deg or more and
-its ripple at 2.9 mV or less.
+The project's own rows, from the same report:
 
+| row | limit | tt | slow_cold | fast_hot |
+|---|---|---|---|---|
+| ring_window (us) | at most 1.6 | 1.156 | 1.368 | 0.987 |
+| ring_slope, ring_slope_max (LSB/C) | 0.9 to 1.9 | 1.211 to 1.398 | 0.970 to 1.178 | 1.453 to 1.626 |
+| counter_odd_codes / counter_even_codes | at least 1 / 1 | 9 / 7 | 6 / 10 | 7 / 9 |
+| counter_count_exact, counter_views_equal | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
+| tff_toggle, tff_clear, tff_hold | 1 each | 1 each | 1 each | 1 each |
+| tff_speed (MHz) | at least 660 | 2800 | 2000 | 4000 |
+| ldo_settled_by_ready (us) | at most 4 | 2.61 | 2.73 | 2.72 |
+| ldo_ripple (mV) | at most 5 | 1.85 | 1.33 | 2.76 |
+| ldo_line_shift (mV) | at most 1.2 | 0.117 | 0.401 | 0.083 |
+| view_check (LSB) | at most 1 | 0 | 0 | 0 |
+| op_sweep (failed operating points of 60) | 0 | 0 | 0 | 0 |
 
-## Cost of a conversion
+What the whole-sensor benches printed in the same run (their command.log
+under build/signoff/tsense/spec), beside the row figures:
 
-The whole core holds 695 MOS devices, 600 of them in the window and the
-counter (19 tff cells). One conversion-equivalent is a settled start at 25 MHz,
-ready after 16 cycles and one window, about 1.9 us of transient.
-
-| run | simulated | result |
-|---|---|---|
-| `make convert` on commit 75f8681, tt, 25 C, reltol 1e-3, with the control in Icarus | 2.02 us to done | raw 543, 58181 accepted points, 28 min 23 s of CPU beside the CI run |
-| an earlier `make convert` run, same deck | 1.95 us to done | 18 min 22 s of CPU, on a machine with a load of about 8 |
-| core alone, tt, window armed at 160 ns, reltol 1e-4 | 1.3 us | 708 s, code 545 |
-| core alone, same run at reltol 1e-3 | 1.3 us | 435 s, code 543 |
-| deck of `make convert`, first 100 ns (rings stopped), 50 ps step cap | 100 ns | 2386 accepted points, 66 s |
-
-The earlier run stopped at done but lost its report line, which is how the
-missing report was found, so it gave no code. A conversion therefore costs 20
-to 30 core-minutes, and the planned benches at three
-corners (about 35 conversion-equivalents and the 8.6 us power-up sequence)
-need several core-hours, far over the 60 minutes that CI may take on 8 cores.
-CI runs the whole sensor at tt only. `make corners` runs the transfer and
-supply benches at slow_cold and fast_hot, and until it has completed, their
-rows stay on the pending list.
-
-Wall time of each bench in the CI run of commit 5d033bc (8 cores, all benches
-started together, whole-sensor processes niced so that the sequence keeps a
-core). The whole `signoff run` took 80 minutes (4791 s for the spec group),
-and the fault run took 74 s after it.
-
-| bench | tt (min) | slow_cold (min) | fast_hot (min) |
+| figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| ring_pair | 1.7 | 1.7 | 1.9 |
-| ldo_loop | 0.8 | 0.9 | 1.0 |
-| ldo_psr | 0.5 | 0.5 | 0.5 |
-| ldo_start | 4.9 | 2.8 | 6.8 |
-| counter_parity | 3.6 | 3.5 | 3.3 |
-| tff_toggle | 4.2 | 4.2 | 4.5 |
-| transfer (5 processes) | 61.9 | not run in CI | not run in CI |
-| supply (4 processes) | 60.3 | not run in CI | not run in CI |
-| ripple (6 processes) | 62.0 | | |
-| sequence (1 process, 8.6 us) | 79.8 | | |
+| transfer: raw at -20 / 25 / 60 / 100 / 125 C | 492 / 546 / 590 / 643.75 / 677 | 366 / 409.75 / 446 / 491.25 / 520 | 642 / 705.5 / 757 / 820 / 859 |
+| transfer: trim words gain / offset / curve | 786 / 2054 / -189 | 942 / 1530 / -249 | 671 / 2669 / -139 |
+| supply: raw at 1.14 / 1.20 / 1.26 V, 25 C | 546 / 546 / 546 | 410 / 410 / 410 | 703 / 705 / 705 |
+| view_check: raw on transistors / logic view | 546 / 546 | 366 / 366 | 859 / 859 |
+| op_sweep: worst rail error (mV) | 0.64 | 0.72 | 0.62 |
+| counter_parity: counter current at the fastest C (uA) | 12.1 | 11.0 | 16.0 |
 
-The 80 minutes are over the 60 minutes that the plan allows for CI, because
-the sequence bench alone takes that long. This is open in
-doc/design_notes.md.
+At tt the ripple bench read 546, 545, 545, 546, 546 and 546 at its six
+phases, with 6.0 mV peak to peak on the rail over a conversion, which has not
+been investigated against ldo_psr's 1.85 mV. The sequence bench raised done
+1190 ns into each 2 us slot with raw 546 twice, and its conversion wholly on
+transistors read 546 with 48.1 uA of VDD plus IBIAS current (idd_core_ua,
+without the control).
+
+After that run, benches/ring_pair.sp was changed to skip Newton's first
+iteration at its operating points, which had needed ngspice's transient
+fallback at slow_cold. Rerun at each corner with `signoff sim`, its row figures
+agree with the table above within 0.0002 LSB/C.
+
+## Cost of the whole sensor
+
+The whole-sensor deck holds 224 MOS devices with the counting chain in its
+logic view (every tff and the counter's output drivers as XSPICE logic
+between bridges) and 716 with it wholly on transistors, the bench's four kit
+driver cells included (ngspice's expanded listing of the cost runs). `make cost`, 1 us of the deck of
+commit 54bc94d at trap, 50 ps cap and reltol 1e-3, four runs side by side on
+an otherwise idle 8-core machine, one run each:
+
+| corner | view | accepted points | CPU (s) |
+|---|---|---|---|
+| tt | logic | 24665 | 93.0 |
+| tt | transistor | 24451 | 363.0 |
+| slow_cold | logic | 23128 | 79.5 |
+| slow_cold | transistor | 23146 | 325.6 |
+
+Each run with a settled start is preceded by benches/rail_load.cir, about 15 s
+of one core, which measures the load that the rail carries until en.
+
+The CI run of commit 2bb2a4d took 277.6 core-minutes (make test: 16510 s user
+and 147 s system) and 39.1 minutes of wall time on 8 cores. That is over the
+budget of 200 core-minutes, which is what fits CI's 120 minutes on a 2-core
+machine; on 2 cores the run would take about 139 minutes. ci_budget is on the
+pending list, and doc/design_notes.md (CI over its budget) gives the cuts
+taken and the one left. Each bench's ngspice CPU time and wall time in that
+run, sampled every 2 s by .ci/bench_cpu.sh (its report split by corner, run on
+the run's own samples); all benches start together and share the cores:
+
+| bench | tt core-min / wall-min | slow_cold | fast_hot |
+|---|---|---|---|
+| transfer (5 processes) | 35.9 / 33.0 | 34.5 / 32.7 | 39.2 / 33.7 |
+| supply (4 processes) | 16.9 / 19.1 | 15.9 / 18.6 | 17.9 / 19.8 |
+| view_check (2 processes, one on transistors) | 13.1 / 13.3 | 12.6 / 12.9 | 13.9 / 13.6 |
+| ripple (6 processes) | 24.6 / 18.6 | | |
+| sequence (2 processes, one on transistors) | 23.5 / 34.0 | | |
+| counter_parity (2 processes) | 2.8 / 2.2 | 2.7 / 2.1 | 2.6 / 2.0 |
+| ldo_start | 2.0 / 2.0 | 1.1 / 1.1 | 2.8 / 2.9 |
+| tff_toggle | 1.3 / 1.3 | 1.3 / 1.4 | 1.4 / 1.4 |
+| ring_pair | 1.0 / 1.0 | 1.0 / 1.0 | 1.1 / 1.1 |
+| op_sweep | 0.7 / 0.7 | 0.6 / 0.6 | 0.7 / 0.6 |
+| ldo_loop | 0.5 / 0.5 | 0.5 / 0.5 | 0.5 / 0.5 |
+| ldo_psr | 0.3 / 0.3 | 0.3 / 0.3 | 0.4 / 0.3 |
+| fault ldo_miller_to_vss (ldo_loop) | 0.5 / 0.5 | 0.5 / 0.5 | 0.6 / 0.6 |
+
+All ngspice processes together took 275.8 core-minutes; the rest of the run
+(Icarus builds, xschem, the project's own tests) took about 2.
 
 ## Ports
 
@@ -152,6 +158,7 @@ doc/design_notes.md.
 | start | in | requests a conversion, accepted only while ready is high; held high, conversions follow back to back |
 | trim_offset[13:0] | in | raw count that reads 0 C, in quarter LSB |
 | trim_gain[10:0] | in | unsigned, C per raw LSB times 1024 |
+| trim_curve[9:0] | in | signed curvature coefficient c2, per C, times 2^18 |
 | ready | out | rail settled and rings running, 200 clk cycles after en |
 | busy | out | conversion in progress |
 | done | out | one clk cycle, temp and raw valid |
@@ -163,10 +170,20 @@ The clock must not be slower than 25 MHz, because a conversion takes up to
 seven clock cycles plus one W period and the window, and must finish within
 2 us at the slow corner.
 
-The reading is t = (4 raw - trim_offset) trim_gain / 4096, and temp =
-round(t + c2 (t - 25)(t - 100)). The two-point trim (trim/trim.tcl) averages
-four conversions at 25 C and four at 100 C. The one-point trim keeps the
-nominal gain word of the typical corner (trim/nominal.tcl).
+## Reading and trim
+
+The reading is t = (4 raw - trim_offset) trim_gain / 4096 and temp =
+round(t + c2 (t - 25)(t - 100)), with c2 = trim_curve / 2^18 per C. The
+RTL (rtl/tsense_ctrl.sv) and trim/correct.tcl compute it alike in integers.
+
+The two-point trim (trim/trim.tcl, `tsense::trim2`) averages four
+conversions at 25 C (r1) and four at 100 C (r2) and writes all three words.
+The curvature word is a fixed line in q = r2 / r1, whose constants
+trim/fit_nominal.tcl fits over ring-pair runs at tt, ss and ff with both sets
+of passives, sf and fs (`make nominal`, trim/nominal.tcl). The one-point trim
+(`tsense::trim1`) reads 25 C only and keeps tt's gain and curvature words
+(778 and -184), which leaves the process's spread of the slope; see the
+stretch row above.
 
 ## Setting up and running
 
@@ -177,24 +194,34 @@ command that judges every row of the specification. Only a run of `signoff`
 whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 failure is on the list in signoff/pending.
 
-- `make convert` netlists the cells from their xschem sources and runs one
-  conversion of the whole sensor at tt and 25 C, then prints the raw code.
-- `make test` runs what CI runs: it builds every netlist, runs the project's
-  own tests (`make own-tests`), then `signoff run` on each configuration in
-  signoff/, and prints the open items.
-
-.ci/run installs the Debian packages that it needs and calls `make test`. It
-passes with an empty HOME.
+- `make test` is the test command: it builds every netlist and the control,
+  runs the project's own tests (`make own-tests`, bash tests/run_tests.sh),
+  then `signoff run` on each configuration in signoff/, and prints the open
+  items. .ci/run installs the Debian packages that it needs, calls
+  `make test`, and prints the CPU time of every bench; it passes with an
+  empty HOME.
+- `make convert` runs one conversion of the whole sensor at tt and 25 C in
+  the logic view, in a few minutes, and prints the raw code and temp.
+  `make convert VIEW=transistor` puts the window and counter wholly on
+  transistors.
+- `make cost` runs 1 us of the whole sensor at tt and slow_cold in each view,
+  four runs side by side, and prints points and CPU seconds. Run it on an
+  otherwise idle machine.
+- `make nominal` refits the curvature line; `make accuracy` reruns the ring
+  pair's integration record (about 32 CPU-minutes, kept out of CI).
+- benches/tsense.cir is the whole-sensor deck. It runs by hand with ngspice
+  from a run folder that holds run.spice (corner, cells in their view,
+  parameters), as `make convert` writes in build/convert/tt/convert_logic.
 
 ## Layout of the project
 
 | folder | contents |
 |---|---|
 | cells/ | xschem leaf cells (rings, level shifter, tff, OTA, LDO pass stage) |
-| spice/ | SPICE levels above the leaves (ldo, window, counter, wires, tsense_core) |
+| spice/ | SPICE levels above the leaves (ldo, window, counter, wires, tsense_core) and the logic views of the tff and the counter's output drivers |
 | rtl/ | conversion control in SystemVerilog |
-| benches/ | ngspice decks and the whole-sensor command benches in Tcl |
-| trim/ | trim and correction procedures, nominal gain and curvature words |
+| benches/ | ngspice decks, the whole-sensor deck and the command benches in Tcl |
+| trim/ | trim and correction procedures, nominal words and the curvature fit |
 | tests/ | the project's own tests and the planted faults |
 | signoff/ | the signoff configuration, the locked limits and the pending list |
 | doc/ | design review table and design notes |

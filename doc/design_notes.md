@@ -113,6 +113,17 @@ after the fix.
 measure level written that way was empty. Levels used by .control lines are
 now either measured from the circuit (the ring rail) or passed with .csparam.
 
+### The ring pair's operating point fell back to a transient
+
+In the CI run of commit 2bb2a4d, signoff noted that an operating point of
+ring_pair converged only by ngspice's transient fallback: at slow_cold every
+gmin and source step failed at one temperature, and at tt two temperatures
+needed source stepping. It is the same start from NaN as in the whole-sensor
+deck (below, operating point lost in the supply bench), so ring_pair.sp now
+skips Newton's first iteration and keeps a 1 pA/V shunt on every node. Rerun
+at each corner (signoff sim, one corner at a time), no step failed, and each
+row's figure agreed with the CI run's within 0.0002 LSB/C of slope.
+
 ## Cost of the whole sensor
 
 ### A conversion cost eleven minutes at the configuration's tolerance
@@ -151,6 +162,57 @@ machine). The logic view saves devices, not steps: a copy whose ripple
 stages never toggled took the same 24502 points, so the steps are set by the
 ring edges and not by the bridges. At 1e-4 the same microsecond took 48555
 points.
+
+### CI over its budget of 200 core-minutes (not met)
+
+The budget is 200 core-minutes, so that CI fits its 120 minutes on a 2-core
+machine. The CI run of commit 2bb2a4d (.ci/run on a clean clone, 8 cores,
+empty HOME) took 277.6 core-minutes (make test: 16510 s user and 147 s
+system) and 39 minutes of wall time. On 2 cores that is about 139 minutes,
+over the limit. The ngspice processes, sampled every 2 s by .ci/bench_cpu.sh,
+took 275.8 of them:
+
+| bench | tt | slow_cold | fast_hot | all (core-min) |
+|---|---|---|---|---|
+| transfer | 35.9 | 34.5 | 39.2 | 109.7 |
+| supply | 16.9 | 15.9 | 17.9 | 50.7 |
+| view_check | 13.1 | 12.6 | 13.9 | 39.6 |
+| ripple | 24.6 | | | 24.6 |
+| sequence | 23.5 | | | 23.5 |
+| block benches, op_sweep and the fault | | | | 27.7 |
+
+The cuts of the plan were taken in its order:
+
+1. Logic views of every tff and of the counter's output drivers in every
+   whole-sensor bench. 1 us of the sensor at tt costs 93 s of one core in the
+   logic view against 363 s wholly on transistors (`make cost`, four runs side
+   by side on an otherwise idle 8-core machine, with the deck of commit
+   54bc94d).
+2. A shorter settle before each start. The settled start was made settled
+   (the preload, above), so the transfer bench went from 2 us back to 640 ns
+   after en, and the view check and the current run start 200 ns after en.
+   This took about 1.4 us from each of the transfer bench's 15 processes and
+   0.44 us from each of the four transistor runs, by the cost per us above
+   about 40 core-minutes (an estimate, not a second CI run), less the 40
+   preload runs of about 15 s each (10 core-minutes).
+3. Shorter block benches. ldo_start runs 4.5 us instead of 6 us and
+   tff_toggle holds its clock 30 ns instead of 300 ns, and the block benches
+   together took 27.7 core-minutes, which leaves little to cut there.
+4. Fewer ring stages: not taken. It is the only cut left that the plan
+   allows, and it shortens only the window. With W at five stages and C at
+   seven, the window is 5/7 as long and N about 8 % smaller, which saves
+   about 17 % of a run that includes its settle, some 40 core-minutes, and
+   still leaves about 235. It also redraws both rings, refits every trim
+   constant and moves every ring figure just before the rings are drawn.
+
+What costs the time is the sensor itself: a microsecond takes about 24000
+accepted points, close to the 20000 that the 50 ps cap allows, and each point
+takes 3.4 Newton iterations over 224 PSP devices. In 300 ns of
+benches/tsense.cir at tt in the logic view, matrix load was 21.1 s of 23.7 s,
+and with the co-simulated control's outputs held by sources the run took
+22.1 s, so the control costs about 7 % (one run each). The rows and their corners fix 11 whole-sensor processes a corner
+and 8 more at tt, so the budget stays unmet, and ci_budget stays on the
+pending list with these figures.
 
 ## Whole-sensor benches
 
