@@ -87,8 +87,10 @@ under build/signoff/tsense/spec), beside the row figures:
 | counter_parity: counter current at the fastest C (uA) | 12.1 | 11.0 | 16.0 |
 
 At tt the ripple bench read 546, 545, 545, 546, 546 and 546 at its six
-phases, with 6.0 mV peak to peak on the rail over a conversion, which has not
-been investigated against ldo_psr's 1.85 mV. The sequence bench raised done
+phases, with 3.5 to 6.0 mV peak to peak on the rail over a conversion. ldo_psr's
+small-signal gain gives 1.85 mV of amplitude (3.7 mV peak to peak), and the
+transfer runs at tt, with no ripple, 0.2 to 0.5 mV; the difference has not
+been investigated. The sequence bench raised done
 1190 ns into each 2 us slot with raw 546 twice, and its conversion wholly on
 transistors read 546 with 48.1 uA of VDD plus IBIAS current (idd_core_ua,
 without the control).
