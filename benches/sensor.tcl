@@ -180,6 +180,9 @@ proc sensor::prepare {name args} {
     if {${-preload} ne "auto" && ![string is double -strict ${-preload}]} {
         error "sensor::prepare: -preload takes auto or uA, got \"${-preload}\""
     }
+    if {!${-settled} && ${-preload} ne "auto"} {
+        error "sensor::prepare: -preload applies only to a settled start"
+    }
     set supply [expr {${-supply} eq "" ? "{vdd}" : ${-supply}}]
     if {$supply ne "{vdd}" && ![string is double -strict $supply]} {
         error "sensor::prepare: -supply takes volts, got \"$supply\""
@@ -237,14 +240,9 @@ proc sensor::start {folder {niceness 0} {deck ""} {log run.log}} {
 }
 
 # PRELOAD
-# A settled start holds the rail with the dummy load on, and at en the rings
-# take it over. Their mean current differs from the dummy's by up to 10 uA,
-# which stepped the rail by up to 30 mV and left it settling for about 2 us.
-# benches/rail_load.cir measures the difference in each run folder whose
-# run.spice has no preload yet, all of them side by side, and the difference
-# is carried as a bench load on the rail until en (tsense_bench.spice), so
-# that the run starts from the rail's running value, as the product does at
-# ready.
+# The rail's load until en of a settled start (benches/rail_load.cir says
+# why), measured in each run folder whose run.spice has none yet, all of them
+# side by side, and appended to run.spice.
 proc sensor::preload {folders} {
     variable root
     set deck [file join $root benches rail_load.cir]

@@ -44,6 +44,13 @@ test preload-bad-value {a -preload that is neither auto nor a number is refused 
     list $caught $message [file exists $folder]
 } -result {1 {sensor::prepare: -preload takes auto or uA, got "lots"} 0}
 
+test preload-power-up-given {a preload with a start from power-up is refused before any folder is written} -body {
+    set folder [file join [dict get [sensor::setting] dir] test_preload_power_given]
+    file delete -force $folder
+    set caught [catch {sensor::prepare test_preload_power_given -settled 0 -preload 3} message]
+    list $caught $message [file exists $folder]
+} -result {1 {sensor::prepare: -preload applies only to a settled start} 0}
+
 test preload-power-up {a start from power-up carries no preload} -body {
     set folder [sensor::prepare test_preload_power -settled 0]
     regexp -all -line {^\.param preload=0$} [slurp [file join $folder run.spice]]
