@@ -1,5 +1,5 @@
 counter_parity: closing edge swept over one C period, every code checked against the C edges in the window
-.param fc=440e6 ncycles=4 slots=16
+.param fc=631e6 ncycles=4 slots=16
 .param tc={1/fc}
 .param tslot={(ncycles+6.5)*tc}
 .param topen={10n+0.25*tc}
@@ -24,8 +24,8 @@ VSRC src 0 PULSE(0 {vref} 1n 60p 60p {0.5*tc-60p} {tc})
 XI1 a src vring 0 sg13g2_inv_1
 XI2 cp a vring 0 sg13g2_inv_1
 XI3 cn cp vring 0 sg13g2_inv_1
-XCP cp 0 cap_cmim w=1.55e-6 l=1.55e-6 m=1
-XCN cn 0 cap_cmim w=1.55e-6 l=1.55e-6 m=1
+XCP cp 0 cap_cmim w=1.83e-6 l=1.83e-6 m=1
+XCN cn 0 cap_cmim w=1.83e-6 l=1.83e-6 m=1
 XSHIFT cp cn c vdd 0 lvl_shift
 
 * WINDOW EDGES THROUGH KIT BUFFERS

@@ -21,7 +21,7 @@ AFINISHED finished low
 
 .control
 set num_threads=1
-set xtrtol=7
+set xtrtol=20
 option method=trap reltol=1e-3
 foreach supply 1.14 1.26
   alterparam vsup=$supply

@@ -52,12 +52,12 @@ option temp=$&run_temp
 * The whole-sensor setting, so that the rings run as they do in tsense.cir
 option method=trap reltol=1e-3
 option noopiter gshunt=1e-12
-tran $&run_step 450n
+tran $&run_step 250n
 * The dummy's current at the operating point, and the rings' over 50 to
-* 450 ns, which holds at least 37 periods of W and 63 of C at every corner.
+* 250 ns, which holds at least 26 periods of W and 44 of C at every corner.
 meas tran i_a find i(VDDA) at=0
 meas tran i_b find i(VDDB) at=0
-meas tran i_rings avg i(VRAIL) from=50n to=450n
+meas tran i_rings avg i(VRAIL) from=50n to=250n
 let dummy_ua = (i_b - i_a) * 1e6
 let rings_ua = i_rings * 1e6
 let preload_ua = rings_ua - dummy_ua

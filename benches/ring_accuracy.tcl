@@ -11,7 +11,8 @@ namespace eval accuracy {
     variable tolerance_c 0.1        ;# trimmed error allowed over the reference's
     variable reference_agreement 0.02   ;# percent, on T_W/T_C
 
-    # Name, method, step cap (ps), reltol. The checks of the reference run
+    # Name, method, step cap (ps), reltol, and trtol where it is not the
+    # default of 7. The checks of the reference run
     # at tt only, and the first of them decides whether it has converged.
     variable reference {ref_trap_10 trap 10 1e-5}
     variable checks {
@@ -28,6 +29,7 @@ namespace eval accuracy {
         {trap_70 trap 70 1e-4}
         {trap_50_loose trap 50 1e-3}
         {trap_70_loose trap 70 1e-3}
+        {trap_50_loose_trtol20 trap 50 1e-3 20}
     }
 
     # Corner name, .lib sections, vdd, temperature, as signoff writes them
@@ -146,6 +148,10 @@ proc accuracy::cheapest {results corners tolerance} {
                 error "accuracy: $setting has no result at $corner"
             }
             set entry [dict get $results $setting $corner]
+            if {[dict exists $entry failed]} {
+                set fits 0
+                break
+            }
             foreach key {points difference_c} {
                 if {![dict exists $entry $key] || ![string is double -strict [dict get $entry $key]]} {
                     error "accuracy: $setting at $corner has no $key"
@@ -173,7 +179,7 @@ proc accuracy::cheapest {results corners tolerance} {
 # DECK
 # The bench's own text with the corner header, the integration setting and
 # the extra prints of points and full-precision periods.
-proc accuracy::deck {text corner method cap_ps reltol} {
+proc accuracy::deck {text corner method cap_ps reltol {trtol ""}} {
     variable corners
     variable vref
     variable ibias
@@ -189,7 +195,7 @@ proc accuracy::deck {text corner method cap_ps reltol} {
     set body [lrange $lines 1 end]
 
     foreach line $body {
-        if {[regexp -nocase {\m(method|reltol|maxstep|tmax)\s*=} $line]} {
+        if {[regexp -nocase {\m(method|reltol|trtol|maxstep|tmax)\s*=} $line]} {
             error "accuracy: the bench sets its own integration ($line), which the study would not replace"
         }
     }
@@ -221,12 +227,16 @@ proc accuracy::deck {text corner method cap_ps reltol} {
     lappend prints "rusage everything"
 
     set models [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
-    set header [list "$title, $method at a ${cap_ps} ps step cap, reltol $reltol, $corner"]
+    set option "method=$method reltol=$reltol"
+    if {$trtol ne ""} {
+        append option " trtol=$trtol"
+    }
+    set header [list "$title, $method at a ${cap_ps} ps step cap, reltol $reltol[expr {$trtol eq "" ? "" : ", trtol $trtol"}], $corner"]
     foreach part {MOSlv MOShv RES CAP HBT DIO} section $sections {
         lappend header ".lib [file join $models corner$part.lib] $section"
     }
     lappend header ".include [file join $models sg13g2_bondpad.lib]"
-    lappend header ".option seed=1 method=$method reltol=$reltol"
+    lappend header ".option seed=1 $option"
     lappend header ".temp $temp" ".param vdd=$vdd" ".param vref=$vref" ".param ibias=$ibias"
     lappend header ".include cells.spice"
     lappend header ".include [file join $env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]"
@@ -362,7 +372,7 @@ proc accuracy::parse_cpu {text} {
 proc accuracy::prepare {corner setting} {
     variable bench
     variable out
-    lassign $setting name method cap reltol
+    lassign $setting name method cap reltol trtol
     set dir [file join $out ${corner}_$name]
     file delete -force $dir
     file mkdir $dir
@@ -370,7 +380,7 @@ proc accuracy::prepare {corner setting} {
     set text [read $file]
     close $file
     set file [open [file join $dir run.sp] w]
-    puts -nonewline $file [deck $text $corner $method $cap $reltol]
+    puts -nonewline $file [deck $text $corner $method $cap $reltol $trtol]
     close $file
     set file [open [file join $dir cells.spice] w]
     puts -nonewline $file [cell_text]
@@ -421,7 +431,9 @@ proc accuracy::read_run {entry cap} {
     set times [read $file]
     close $file
     if {$status != 0} {
-        return [list error "$dir: ngspice exited with status $status"]
+        set why ""
+        regexp {[Tt]imestep too small[^\n]*} $text why
+        return [list error "$dir: ngspice exited with status $status[expr {$why eq "" ? "" : " ([string trim $why])"}]"]
     }
     if {[catch {parse_log $text $cap} run]} {
         return [list error "$dir: $run"]
@@ -435,6 +447,7 @@ proc accuracy::read_run {entry cap} {
 
 proc accuracy::run_all {jobs} {
     variable parallel
+    variable candidates
     variable running {}
     variable finished {}
     set queue $jobs
@@ -466,6 +479,11 @@ proc accuracy::run_all {jobs} {
             if {$state eq "ok"} {
                 dict set results {*}$key $run
                 puts "finished $key: [dict get $run points] points, [format %.1f [dict get $run cpu_s]] s CPU"
+            } elseif {[lindex $key 1] in [lmap candidate $candidates {lindex $candidate 0}]} {
+                # A candidate that does not run is out of the choice, and the
+                # report says so; a failed reference or check stops the study.
+                dict set results {*}$key [dict create failed $run]
+                puts "failed $key: $run"
             } else {
                 lappend failures $run
                 puts "failed $key: $run"
@@ -522,6 +540,12 @@ proc accuracy::report {results} {
         }
         foreach name $names {
             set run [dict get $results $corner $name]
+            if {[dict exists $run failed]} {
+                puts "$corner $name: failed, [dict get $run failed]"
+                dict set choice $name $corner $run
+                lappend rows "| $corner | $name | failed: [lindex [split [dict get $run failed] \n] 0] | | | | | | |"
+                continue
+            }
             set counts [counts $run]
             set errors [ratio_errors $run $ref]
             set trimmed [trimmed_error $counts $temps $c2]

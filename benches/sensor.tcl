@@ -209,7 +209,6 @@ proc sensor::prepare {name args} {
     foreach level $levels {
         puts $file ".include $level"
     }
-    puts $file ".include $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
     puts $file ".model control d_cosim simulation=\"ivlng\" sim_args=\[\"$image\" \"+conversions=${-conversions}\"\] delay=50p"
     puts $file ".param vsup=$supply ripple=${-ripple} ripple_phase=${-ripple_phase}"
     puts $file ".param tclk=${-clock_ns}n en_at=${-en_ns}n settled=${-settled}"

@@ -1,5 +1,5 @@
-tff toggle flip-flop, divide by two at 700 MHz and hold with the clock stopped
-.param fck=700e6 cycles=50 thold=30n
+tff toggle flip-flop, divide by two at 950 MHz and hold with the clock stopped
+.param fck=950e6 cycles=50 thold=30n
 .csparam vhalf={vdd/2}
 .csparam vlow={0.1*vdd}
 .csparam vhigh={0.9*vdd}

@@ -9,7 +9,7 @@ tsense: whole sensor, tsense_core with its control in Icarus
 .include tsense_bench.spice
 
 * CONTROL
-* Trim words of a typical part (offset 2040, gain 778, curve -184), so that
+* Trim words of a typical part (offset 2099, gain 766, curve -173), so that
 * temp reads about right at tt. The benches judge raw and correct it with the product's
 * Tcl procedures and each part's own words.
 AONE one pullup
@@ -17,9 +17,9 @@ AZERO zero pulldown
 .model pullup d_pullup load=0
 .model pulldown d_pulldown load=0
 ACONTROL [clk rst_n en start
-+ zero zero zero one one one one one one one one zero zero zero
-+ zero one one zero zero zero zero one zero one zero
-+ one one zero one zero zero one zero zero zero
++ zero zero one zero zero zero zero zero one one zero zero one one
++ zero one zero one one one one one one one zero
++ one one zero one zero one zero zero one one
 + stop_d count_d11 count_d10 count_d9 count_d8 count_d7 count_d6
 + count_d5 count_d4 count_d3 count_d2 count_d1 count_d0 ovf_d]
 + [ready busy done error t8 t7 t6 t5 t4 t3 t2 t1 t0
@@ -35,8 +35,11 @@ ACONTROL [clk rst_n en start
 set num_threads=1
 option temp=$&run_temp
 * The control's XSPICE devices make ngspice drop trtol to 1 for the whole
-* circuit. xtrtol puts back the default of 7 that every block bench runs at.
-set xtrtol=7
+* circuit, so xtrtol sets it. 20 rather than the default 7 keeps the 1.2 V
+* edges of the window and counter from taking about 13 steps each, 16 % of
+* the CPU time, and leaves the ring pair's trimmed error within 0.1 C of the
+* reference (doc/design_notes.md, integration accuracy).
+set xtrtol=20
 * Trap at the 50 ps step cap and reltol 1e-3 leaves the trimmed error of the
 * ring pair within 0.1 C of a 10 ps, 1e-5 reference at every corner, at half
 * the cost of 1e-4 (doc/design_notes.md, integration accuracy).

@@ -34,9 +34,12 @@ VCLK clk_source 0 pulse(0 {vdd} {tclk/2} 0.2n 0.2n {tclk/2-0.2n} {tclk})
 VRST rst_source 0 pwl(0 0 20n 0 20.2n {vdd})
 VEN en_source 0 pwl(0 0 {en_at} 0 {en_at+0.2n} {vdd})
 VSTART start_source 0 pulse(0 {vdd} {start_at} 0.2n 0.2n {start_width} {start_period})
-AIN [clk_source rst_source en_source start_source stop count11 count10 count9 count8 count7 count6
+VPRESET preset_source 0 pwl(0 {settled*vdd} {en_at+2*tclk} {settled*vdd} {en_at+2*tclk+0.2n} 0)
+VPOR por_source 0 pwl(0 {vdd} {en_at} {vdd} {en_at+0.2n} 0)
+AIN [clk_source rst_source en_source start_source preset_source por_source
++ stop count11 count10 count9 count8 count7 count6
 + count5 count4 count3 count2 count1 count0 ovf]
-+ [clk rst_n en start stop_d count_d11 count_d10 count_d9 count_d8 count_d7 count_d6
++ [clk rst_n en start preset por stop_d count_d11 count_d10 count_d9 count_d8 count_d7 count_d6
 + count_d5 count_d4 count_d3 count_d2 count_d1 count_d0 ovf_d] to_digital
 .model to_digital adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
 
@@ -45,14 +48,22 @@ AIN [clk_source rst_source en_source start_source stop count11 count10 count9 co
 * rings stopped, so a settled start needs no power-up. clr is held until en
 * rises, so that every flop and latch of the core has a defined state at the
 * operating point instead of a metastable one.
-AOUT [ldo_en ring_en clr arm done finished] [ldo_en_a ring_en_a clr_a arm_a done_a finished_a] to_analog
+AOUT [done finished] [done_a finished_a] to_analog
 .model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=100p t_fall=100p
-VPRESET preset_source 0 pwl(0 {settled*vdd} {en_at+2*tclk} {settled*vdd} {en_at+2*tclk+0.2n} 0)
-XOLDO ldo_en_core ldo_en_a preset_source vdd 0 sg13g2_or2_1
-XBRING ring_en_core ring_en_a vdd 0 sg13g2_buf_1
-VPOR por_source 0 pwl(0 {vdd} {en_at} {vdd} {en_at+0.2n} 0)
-XOCLR clr_core clr_a por_source vdd 0 sg13g2_or2_1
-XBARM arm_core arm_a vdd 0 sg13g2_buf_1
+AOLDO [ldo_en preset] ldo_en_or drive_or
+AOCLR [clr por] clr_or drive_or
+.model drive_or d_or rise_delay=50p fall_delay=50p input_load=0
+
+* OUTPUT DRIVERS
+* The control's output cells as their logic, 60 ps edges and 2 kOhm, about
+* the 1.1 to 1.8 kOhm of the kit's x1 buffer near either rail. As kit cells
+* on transistors they took about 8 % of a logic-view run.
+ADRIVE [ldo_en_or ring_en clr_or arm] [ldo_en_drive ring_en_drive clr_drive arm_drive] to_drive
+.model to_drive dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=0 t_rise=60p t_fall=60p
+RLDOEN ldo_en_drive ldo_en_core 2k
+RRINGEN ring_en_drive ring_en_core 2k
+RCLR clr_drive clr_core 2k
+RARM arm_drive arm_core 2k
 
 .save v(xcore.vring) i(VSUP) i(VIBIAS) v(stop) v(clr_core) v(done_a) v(start_source) v(finished_a)
 

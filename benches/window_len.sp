@@ -1,5 +1,5 @@
 window_len: OPEN to CLOSED in W periods at the fastest and slowest W, STOP held until CLR
-.param tw=6n
+.param tw=4.4n
 .param tarm={9.3n}
 .param tclr={15n+132*tw}
 .csparam vhalf={vdd/2}
@@ -42,7 +42,7 @@ set num_threads=1
 let worst = -1
 let runs = 0
 let stop_ok = 1
-foreach period 6n 12n
+foreach period 4.4n 8n
   alterparam tw = $period
   reset
   run

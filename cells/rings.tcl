@@ -12,21 +12,23 @@ if {![file isdirectory $out]} {
 # Counted ring C: short-channel plain stages, so the period follows threshold
 # voltage (about -0.09 %/C at 0.89 V). The MIM load per stage sets the period
 # without the temperature-dependent gate capacitance that a MOS load would add.
-set ref(stages)   9
+# Five stages keep the simulated window short; the MIM is sized so that T_C
+# shortens with T_W and N stays near 560 at tt and 25 C.
+set ref(stages)   5
 set ref(wp)       0.3u
 set ref(wn)       0.15u
 set ref(wn_nand)  0.3u
-set ref(mim)      1.55e-6
-set ref(tap)      4
+set ref(mim)      1.83e-6
+set ref(tap)      2
 
 # Window ring W: 2-high stacks of 0.35 um devices run near long-channel
 # behaviour, mobility-dominated (about +0.13 %/C), and move least over corners.
-set sense(stages)  7
+set sense(stages)  5
 set sense(wp)      0.6u
 set sense(wn)      0.3u
 set sense(l)       0.35u
 set sense(wen)     2u
-set sense(tap)     3
+set sense(tap)     2
 
 # Matches the input pair of lvl_shift, so every stage sees the same load.
 set dummy(w) 0.5u

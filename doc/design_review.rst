@@ -150,9 +150,9 @@ the plan for corners, mismatch, layout, model and logic.
      - The integration step moves the ring periods, by 5.6 LSB of N = 543
        with gear at a 50 ps cap.
      - medium
-     - Trapezoidal integration at a 50 ps cap, chosen from a convergence
-       record of the trimmed error against a 10 ps, reltol 1e-5 reference at
-       every corner.
+     - Trapezoidal integration at a 50 ps cap, reltol 1e-3 and trtol 20,
+       chosen from a convergence record of the trimmed error against a
+       10 ps, reltol 1e-5 reference at every corner.
      - doc/design_notes.md (integration accuracy of the ring pair);
        `make accuracy`
    * - DR15

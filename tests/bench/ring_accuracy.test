@@ -142,6 +142,14 @@ test cheapest-one-corner-out {a setting over the tolerance at one corner is left
         [accuracy::cheapest [results trap_50 7000 {0 0 0} gear_100 4000 {0.01 0.02 -0.15}] $corners 0.1]
 } -result {trap_50 trap_50}
 
+test cheapest-failed {a setting whose run failed at one corner is left out, in both orders} -body {
+    set broken [results trap_70 3000 {0.01 0.02 0.03} trap_50 7000 {0 0 0}]
+    dict set broken trap_70 fast_hot [dict create failed "timestep too small"]
+    set swapped [results trap_50 7000 {0 0 0} trap_70 3000 {0.01 0.02 0.03}]
+    dict set swapped trap_70 tt [dict create failed "timestep too small"]
+    list [accuracy::cheapest $broken $corners 0.1] [accuracy::cheapest $swapped $corners 0.1]
+} -result {trap_50 trap_50}
+
 test cheapest-tie {equal points go to the smaller worst difference, in both orders} -body {
     list [accuracy::cheapest [results gear_50 7000 {0.05 0.01 0.0} trap_50 7000 {0.01 -0.02 0.0}] $corners 0.1] \
         [accuracy::cheapest [results trap_50 7000 {0.01 -0.02 0.0} gear_50 7000 {0.05 0.01 0.0}] $corners 0.1]
@@ -257,6 +265,17 @@ test deck-swap {the tran line takes the cap as tstep and tmax} -body {
         [regexp -line {cornerMOSlv.lib mos_tt$} $deck] [regexp -line {^\.param vdd=1.2$} $deck] \
         [regexp -all -line {^\s*tran\s} $deck]
 } -result {1 1 1 1 1}
+
+test deck-trtol {a trtol of the setting goes on the option line, none otherwise} -body {
+    set text "title\n.control\ntran 20p 170n\n.endc\n"
+    set with [accuracy::deck $text tt trap 50 1e-3 20]
+    set without [accuracy::deck $text tt trap 50 1e-3]
+    list [regexp -line {^\.option seed=1 method=trap reltol=1e-3 trtol=20$} $with] [regexp {trtol} $without]
+} -result {1 0}
+
+test deck-own-trtol {a bench that sets its own trtol is refused} -body {
+    accuracy::deck "title\n.option trtol=3\n.control\ntran 20p 170n\n.endc\n" tt trap 50 1e-3 20
+} -returnCodes error -match glob -result {*sets its own integration*}
 
 test deck-corner {the slow corner's sections and supply} -body {
     set deck [accuracy::deck "title\n.control\ntran 20p 170n\n.endc\n" slow_cold gear 50 1e-4]

@@ -42,6 +42,37 @@ kept its old value. The transient was lengthened to 170 ns, and each measured
 vector is preset to -1 and checked, so a missing edge now stops the run
 instead of reusing a stale figure.
 
+### Five stages in each ring
+
+The rings were first seven stages of W and nine of C (MIM side 1.55 um). A
+whole-sensor run costs in proportion to its simulated time, and most of that
+time is the window of 128 W periods, so both rings were cut to five stages to
+bring CI within its budget (CI budget, below). Five stages of W give
+5/7 of the period with the same stages and the same coefficient. C must
+shorten by the same factor to keep N and the slope, so its five stages carry
+more MIM (1.83 um square), which also keeps its coefficient, since the added
+load has no temperature-dependent part. Ring pair at 25 C and over -20 to
+125 C (schematic, signoff sim, working tree after commit 3672e4b):
+
+| figure | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| T_W at -20 / 125 C (ns) | 5.368 / 6.464 | 6.464 / 7.657 | 4.492 / 5.515 |
+| T_C at -20 / 125 C (ns) | 2.734 / 2.385 | 4.465 / 3.720 | 1.735 / 1.584 |
+| N at -20 / 125 C | 502.7 / 693.9 | 370.6 / 526.9 | 662.8 / 891.1 |
+| a_W, a_C (%/C) | +0.132, -0.092 | +0.119, -0.121 | +0.146, -0.061 |
+| slope (LSB/C) | 1.236 to 1.416 | 0.983 to 1.184 | 1.497 to 1.666 |
+| longest window (us) | 0.827 | 0.980 | 0.706 |
+| ring current (uA) | 21.4 | 15.2 | 29.6 |
+
+Against the seven- and nine-stage pair the window is 28 % shorter, the
+slope's range moved from 0.970 to 1.626 LSB/C to 0.983 to 1.666, and the
+ring current is the same within 1 %. The fastest C is now 631 MHz (fast_hot,
+125 C) against 440 MHz, so tff_toggle runs at 950 MHz and tff_speed asks for
+950 MHz, and counter_parity sweeps its closing edge at 631 MHz. The window
+divider's eight stages must settle within half a W period, which is now
+2.25 ns at fast_hot and -20 C (8 x 150 ps) and 3.23 ns at slow_cold and
+-20 C (8 x 305 ps).
+
 ## Level shifter and counting
 
 ### The level shifter lost every edge at slow_cold
@@ -163,14 +194,13 @@ stages never toggled took the same 24502 points, so the steps are set by the
 ring edges and not by the bridges. At 1e-4 the same microsecond took 48555
 points.
 
-### CI over its budget of 200 core-minutes (not met)
+### CI over its budget of 200 core-minutes
 
 The budget is 200 core-minutes, so that CI fits its 120 minutes on a 2-core
 machine. The CI run of commit 2bb2a4d (.ci/run on a clean clone, 8 cores,
 empty HOME) took 277.6 core-minutes (make test: 16510 s user and 147 s
-system) and 39 minutes of wall time. On 2 cores that is about 139 minutes,
-over the limit. The ngspice processes, sampled every 2 s by .ci/bench_cpu.sh,
-took 275.8 of them:
+system) and 39 minutes of wall time, about 139 minutes on 2 cores. The
+ngspice processes, sampled every 2 s by .ci/bench_cpu.sh, took 275.8 of them:
 
 | bench | tt | slow_cold | fast_hot | all (core-min) |
 |---|---|---|---|---|
@@ -181,38 +211,64 @@ took 275.8 of them:
 | sequence | 23.5 | | | 23.5 |
 | block benches, op_sweep and the fault | | | | 27.7 |
 
-The cuts of the plan were taken in its order:
+By then the first three cuts of the plan were taken:
 
 1. Logic views of every tff and of the counter's output drivers in every
-   whole-sensor bench. 1 us of the sensor at tt costs 93 s of one core in the
-   logic view against 363 s wholly on transistors (`make cost`, four runs side
-   by side on an otherwise idle 8-core machine, with the deck of commit
-   54bc94d).
+   whole-sensor bench. 1 us of the sensor at tt cost 93 s of one core in the
+   logic view against 363 s wholly on transistors (`make cost`, deck of
+   commit 54bc94d).
 2. A shorter settle before each start. The settled start was made settled
    (the preload, above), so the transfer bench went from 2 us back to 640 ns
    after en, and the view check and the current run start 200 ns after en.
-   This took about 1.4 us from each of the transfer bench's 15 processes and
-   0.44 us from each of the four transistor runs, by the cost per us above
-   about 40 core-minutes (an estimate, not a second CI run), less the 40
-   preload runs of about 15 s each (10 core-minutes).
 3. Shorter block benches. ldo_start runs 4.5 us instead of 6 us and
-   tff_toggle holds its clock 30 ns instead of 300 ns, and the block benches
-   together took 27.7 core-minutes, which leaves little to cut there.
-4. Fewer ring stages: not taken. It is the only cut left that the plan
-   allows, and it shortens only the window. With W at five stages and C at
-   seven, the window is 5/7 as long and N about 8 % smaller, which saves
-   about 17 % of a run that includes its settle, some 40 core-minutes, and
-   still leaves about 235. It also redraws both rings, refits every trim
-   constant and moves every ring figure just before the rings are drawn.
+   tff_toggle holds its clock 30 ns instead of 300 ns.
 
-What costs the time is the sensor itself: a microsecond takes about 24000
-accepted points, close to the 20000 that the 50 ps cap allows, and each point
-takes 3.4 Newton iterations over 224 PSP devices. In 300 ns of
-benches/tsense.cir at tt in the logic view, matrix load was 21.1 s of 23.7 s,
-and with the co-simulated control's outputs held by sources the run took
-22.1 s, so the control costs about 7 % (one run each). The rows and their corners fix 11 whole-sensor processes a corner
-and 8 more at tt, so the budget stays unmet, and ci_budget stays on the
-pending list with these figures.
+The time points of a logic-view conversion at tt (benches/tsense.cir with the
+time vector written out) showed where the steps go. With the rings running and
+the counting chain idle, 100 ns held about 2500 points, not the 2000 of the
+50 ps cap, and about 970 of them were shorter than 45 ps. They come in bursts
+of about 13 steps of 11 to 30 ps at each C edge, set by the truncation error
+of the 1.2 V edges in the level shifters, the window and the counter's front
+end, and about one step in eight was rejected. The ring nodes themselves
+stay at the cap, as the ring pair alone shows. Newton's tolerances played no
+part: abstol 1e-10 or 1e-9 and vntol 1e-5 left the iterations within 2 %.
+
+1 us of benches/tsense.cir at tt and 25 C from time zero, preload 0, seven-
+and nine-stage rings (working tree of commit 3672e4b, build/convert), four
+runs side by side on the 8-core machine, one run each:
+
+| deck | accepted points | rejected points | CPU (s) |
+|---|---|---|---|
+| logic view, xtrtol 7 | 24665 | 3591 | 83.3 |
+| logic view, xtrtol 12 | 22908 | 2402 | 78.4 |
+| logic view, xtrtol 20 | 21140 | 577 | 69.7 |
+| logic view, xtrtol 40 | 20786 | 18 | 68.0 |
+| logic view, xtrtol 20, bench drivers as logic | 21246 | 724 | 64.3 |
+| transistors, xtrtol 7 | 24451 | 4238 | 307.6 |
+| transistors, xtrtol 20 | 20696 | 789 | 241.8 |
+
+Three more cuts followed, the last of the plan's order first:
+
+4. Fewer ring stages. Both rings have five stages (Five stages in each ring,
+   above), so the window is 28 % shorter at every corner and a conversion at
+   tt and 25 C takes 1.04 us of a back-to-back run at the 40 ns clock
+   against 1.32 us. The deck has 22 fewer MOS devices.
+5. trtol 20 in the whole-sensor decks (benches/tsense.cir,
+   benches/op_sweep.cir), 16 % less CPU in the logic view and 21 % on
+   transistors. It is an integration setting under the same rule as the
+   method and the cap: the ring pair's trimmed error stays within 0.1 C of
+   the reference's (integration accuracy, below), and one conversion at tt
+   with the five-stage rings read 500, 556 and 654 at -20, 25 and 100 C at
+   both xtrtol 7 and 20, with done within 0.03 ns (runs of the transfer
+   bench's settings through benches/sensor.tcl, one each).
+6. Bench-level savings. The bench's four kit driver cells (two OR gates and
+   two buffers between the control and the core) became their logic with
+   60 ps edges and 2 kOhm, about the kit's x1 buffer near either rail, 8 %
+   less CPU. The ripple bench starts 200 ns after en, as the view check
+   does, because its six runs differ only in the ripple's phase. The preload
+   run (benches/rail_load.cir) averages the rings' current over 50 to
+   250 ns instead of 450 ns, about 5 s of one core in place of 15.
+
 
 ## Whole-sensor benches
 
@@ -279,7 +335,8 @@ measures the difference in each run folder before the run, from the same
 run.spice, in about 15 s of one core: two copies of the LDO with the dummy on
 and off give the dummy's current from their supply currents, and the rings
 with their shifters on an ideal copy of the rail give theirs, averaged from
-50 to 450 ns. It read 22.49 and 29.94 uA (7.46 uA) at fast_hot and 125 C, and
+50 to 450 ns (50 to 250 ns since, CI budget below). With the seven- and
+nine-stage rings it read 22.49 and 29.94 uA (7.46 uA) at fast_hot and 125 C, and
 23.00 and 14.20 uA (-8.80 uA) at slow_cold and -20 C.
 
 Rail after en, from its value at the end of the run, in the logic view with
@@ -354,23 +411,24 @@ coefficient (-703 ppm/C) left +1.8 C at -20 C at slow_cold. The coefficient is
 now the third trim word, trim_curve, written by the two-point trim from
 q = r2 / r1 by the line c2 = c2_0 + k_2 (q - q_0). `make nominal` fits the
 line over ring-pair runs at 25 C (schematic, gear, reltol 1e-4) at tt, ss and
-ff with both sets of passives, sf and fs, through trim/corners.toml:
+ff with both sets of passives, sf and fs, through trim/corners.toml. For the
+five-stage rings (working tree after commit 3672e4b, MIM side 1.83 um):
 
 | corner | q | run's c2 (ppm/C) | line's c2 (ppm/C) | residual (ppm/C) | at -20 C (C) |
 |---|---|---|---|---|---|
-| tt | 1.180218 | -703.51 | -735.55 | +32.04 | 0.173 |
-| ss, wcs | 1.200226 | -987.27 | -964.55 | -22.71 | -0.123 |
-| ss, bcs | 1.200115 | -976.27 | -963.29 | -12.98 | -0.070 |
-| ff, bcs | 1.163584 | -548.50 | -545.15 | -3.35 | -0.018 |
-| ff, wcs | 1.163822 | -564.29 | -547.88 | -16.41 | -0.089 |
-| sf | 1.178348 | -751.64 | -714.14 | -37.50 | -0.203 |
-| fs | 1.185435 | -734.35 | -795.26 | +60.92 | 0.329 |
+| tt | 1.179514 | -659.31 | -694.51 | +35.20 | 0.190 |
+| ss, wcs | 1.198898 | -939.36 | -917.88 | -21.48 | -0.116 |
+| ss, bcs | 1.198816 | -929.24 | -916.95 | -12.30 | -0.066 |
+| ff, bcs | 1.163369 | -511.99 | -508.46 | -3.53 | -0.019 |
+| ff, wcs | 1.163509 | -525.69 | -510.08 | -15.61 | -0.084 |
+| sf | 1.177776 | -711.74 | -674.48 | -37.26 | -0.201 |
+| fs | 1.184644 | -698.65 | -753.63 | +54.98 | 0.297 |
 
-The line (c2_0 = -7.3555e-4 per C, k_2 = -1.14461e-2 per C, q_0 = 1.180218)
-leaves at most 61 ppm/C, 0.33 C at -20 C, at fs. The trim words at these
-corners run from -142 to -254, well inside the 10-bit range. One LSB of noise
-on r2 moves the word by about 6 (25 ppm/C). The one-point trim keeps the tt
-run's own word, -184.
+The line (c2_0 = -6.94508e-4 per C, k_2 = -1.15237e-2 per C,
+q_0 = 1.179514) leaves at most 55 ppm/C, 0.30 C at -20 C, at fs. With the
+seven- and nine-stage rings before them it left at most 61 ppm/C, also at fs.
+The nominal words of trim/nominal.tcl are 766 (gain) and -173 (curve). One
+LSB of noise on r2 moves the curve word by about 6 (25 ppm/C).
 
 ### The one-point trim misses its stretch limit at the outer corners
 
@@ -451,14 +509,16 @@ leaves 1.8 to 5.4 deg at every corner.
 
 ## Integration accuracy of the ring pair
 
-The whole-sensor decks integrate the two rings at a fixed step cap, and both
-the method and the cap move the ring periods. We reran the ring pair with the
-circuit and measures of benches/ring_pair.sp at tt, slow_cold and fast_hot and
-with the integration setting swapped, from schematic netlists. The runs were
-made by `make accuracy` (tclsh benches/ring_accuracy.tcl) on the working tree
-of commit d5a9695, one ngspice a setting and corner, in build/accuracy. The
-rows at 70 ps and those at reltol 1e-3 come from a second run of the same
-script with those three settings added.
+The whole-sensor decks integrate the two rings at a fixed step cap, and the
+method, the cap and the truncation-error tolerance can move the ring periods.
+We reran the ring pair with the circuit and measures of benches/ring_pair.sp
+at tt, slow_cold and fast_hot and with the integration setting swapped, from
+schematic netlists of the five-stage rings. The runs were made by
+`make accuracy` (tclsh benches/ring_accuracy.tcl) on the working tree after
+commit 3672e4b, one ngspice a setting and corner, three at a time, in
+build/accuracy. The same study on the seven- and nine-stage rings (commit
+d5a9695) chose trap at 50 ps and reltol 1e-3 as well, with trimmed errors
+within 0.091 C of its reference.
 
 The cap is passed as both tstep and tmax of each tran, and in every run the
 largest accepted step at each of the five temperatures equals the cap, so each
@@ -469,94 +529,90 @@ system time of the ngspice process, on a shared machine.
 ### Reference
 
 The reference is trap at a 10 ps cap with reltol 1e-5. Trap at 5 ps read
-T_W/T_C 0.007 to 0.011 % higher at tt, within 0.02 %, so the reference has
-converged. Gear at 10 ps read the ratio 0.028 to 0.043 % low, outside 0.02 %.
-This is gear's own step error, which its 30 and 50 ps runs show growing faster
-than trap's, so trap was used. The difference moves the trimmed error by only
-0.004 C.
+T_W/T_C 0.004 to 0.007 % higher at tt, within 0.02 %, so the reference has
+converged. Gear at 10 ps read the ratio 0.015 to 0.025 % low, just outside
+0.02 %. This is gear's own step error, which its 30 and 50 ps runs show
+growing faster than trap's, so trap was used. The difference moves the
+trimmed error by only 0.004 C.
 
 ### Trimmed error
 
 Each setting's N = 2 x 128 T_W / T_C is trimmed at 25 and 100 C by the real
 two-point line, with no quantisation, and then corrected by
 c2 (t - 25)(t - 100). c2 is fitted on the reference of the same corner as the
-bench fits it (-710, -989 and -563 ppm/C at tt, slow_cold and fast_hot) and is
+bench fits it (-663, -940 and -523 ppm/C at tt, slow_cold and fast_hot) and is
 the same for every setting at that corner. The trimmed error is the largest
 |t - T| over the five temperatures, and the difference is that error less the
 reference's own. Ratio errors are against the reference at the same corner,
-over the five temperatures. Settings are at reltol 1e-4 unless named.
+over the five temperatures. Settings are at reltol 1e-4 and trtol 7 unless
+named.
 
 | corner | setting | T_W at -20 / 125 C (ns) | T_C at -20 / 125 C (ns) | ratio error (%) | trimmed error (C) | difference (C) | points | CPU (s) |
 |---|---|---|---|---|---|---|---|---|
-| tt | trap 10 ps, 1e-5 (reference) | 7.484 / 9.026 | 3.878 / 3.383 | | 0.353 | | 85149 | 157 |
-| tt | trap 5 ps, 1e-5 | 7.484 / 9.026 | 3.877 / 3.383 | +0.007 to +0.011 | 0.352 | -0.001 | 170091 | 290 |
-| tt | gear 10 ps, 1e-5 | 7.485 / 9.026 | 3.879 / 3.385 | -0.043 to -0.028 | 0.357 | +0.004 | 86834 | 167 |
-| tt | gear 30 ps | 7.489 / 9.030 | 3.893 / 3.401 | -0.484 to -0.338 | 0.402 | +0.049 | 28760 | 60 |
-| tt | gear 50 ps | 7.498 / 9.037 | 3.915 / 3.426 | -1.133 to -0.777 | 0.460 | +0.106 | 18877 | 49 |
-| tt | gear 100 ps | 7.499 / 9.038 | 3.920 / 3.431 | -1.261 to -0.894 | 0.525 | +0.171 | 18328 | 64 |
-| tt | trap 30 ps | 7.485 / 9.027 | 3.881 / 3.388 | -0.119 to -0.079 | 0.369 | +0.016 | 28426 | 65 |
-| tt | trap 50 ps | 7.487 / 9.029 | 3.889 / 3.396 | -0.349 to -0.237 | 0.405 | +0.052 | 17154 | 44 |
-| tt | trap 100 ps | 7.493 / 9.033 | 3.900 / 3.407 | -0.629 to -0.471 | 0.538 | +0.184 | 11735 | 44 |
-| tt | trap 70 ps | 7.491 / 9.032 | 3.898 / 3.409 | -0.681 to -0.433 | 0.444 | +0.090 | 12613 | 36 |
-| tt | trap 50 ps, 1e-3 | 7.487 / 9.029 | 3.888 / 3.396 | -0.353 to -0.237 | 0.396 | +0.042 | 17075 | 38 |
-| tt | trap 70 ps, 1e-3 | 7.490 / 9.032 | 3.899 / 3.409 | -0.702 to -0.475 | 0.399 | +0.045 | 12225 | 34 |
-| slow_cold | trap 10 ps, 1e-5 (reference) | 9.005 / 10.685 | 6.310 / 5.254 | | 0.724 | | 85115 | 149 |
-| slow_cold | gear 30 ps | 9.010 / 10.688 | 6.320 / 5.266 | -0.193 to -0.104 | 0.739 | +0.016 | 28458 | 52 |
-| slow_cold | gear 50 ps | 9.020 / 10.694 | 6.337 / 5.287 | -0.525 to -0.265 | 0.746 | +0.022 | 17566 | 41 |
-| slow_cold | gear 100 ps | 9.041 / 10.704 | 6.375 / 5.318 | -1.011 to -0.627 | 0.853 | +0.129 | 12340 | 44 |
-| slow_cold | trap 30 ps | 9.006 / 10.685 | 6.312 / 5.257 | -0.043 to -0.024 | 0.727 | +0.003 | 28425 | 55 |
-| slow_cold | trap 50 ps | 9.009 / 10.687 | 6.317 / 5.262 | -0.129 to -0.070 | 0.731 | +0.008 | 17098 | 40 |
-| slow_cold | trap 100 ps | 9.019 / 10.695 | 6.335 / 5.285 | -0.490 to -0.246 | 0.751 | +0.027 | 8818 | 26 |
-| slow_cold | trap 70 ps | 9.012 / 10.690 | 6.323 / 5.270 | -0.255 to -0.138 | 0.760 | +0.036 | 12286 | 30 |
-| slow_cold | trap 50 ps, 1e-3 | 9.008 / 10.687 | 6.317 / 5.262 | -0.130 to -0.073 | 0.738 | +0.014 | 17070 | 34 |
-| slow_cold | trap 70 ps, 1e-3 | 9.012 / 10.689 | 6.323 / 5.270 | -0.259 to -0.139 | 0.775 | +0.051 | 12224 | 31 |
-| fast_hot | trap 10 ps, 1e-5 (reference) | 6.267 / 7.705 | 2.475 / 2.260 | | 0.256 | | 86153 | 156 |
-| fast_hot | gear 30 ps | 6.273 / 7.710 | 2.497 / 2.285 | -1.011 to -0.791 | 0.280 | +0.024 | 30008 | 69 |
-| fast_hot | gear 50 ps | 6.276 / 7.714 | 2.508 / 2.300 | -1.578 to -1.185 | 0.498 | +0.242 | 24575 | 78 |
-| fast_hot | gear 100 ps | 6.276 / 7.714 | 2.507 / 2.298 | -1.543 to -1.167 | 0.718 | +0.462 | 25094 | 96 |
-| fast_hot | trap 30 ps | 6.269 / 7.706 | 2.480 / 2.268 | -0.297 to -0.207 | 0.294 | +0.038 | 28443 | 65 |
-| fast_hot | trap 50 ps | 6.271 / 7.709 | 2.490 / 2.281 | -0.847 to -0.569 | 0.270 | +0.014 | 17603 | 48 |
-| fast_hot | trap 100 ps | 6.272 / 7.709 | 2.491 / 2.283 | -0.946 to -0.601 | 0.522 | +0.266 | 16470 | 59 |
-| fast_hot | trap 70 ps | 6.272 / 7.709 | 2.490 / 2.283 | -0.928 to -0.538 | 0.271 | +0.015 | 16290 | 57 |
-| fast_hot | trap 50 ps, 1e-3 | 6.271 / 7.709 | 2.492 / 2.282 | -0.880 to -0.618 | 0.347 | +0.091 | 17075 | 43 |
-| fast_hot | trap 70 ps, 1e-3 | 6.275 / 7.713 | 2.511 / 2.303 | -1.749 to -1.330 | 0.640 | +0.384 | 12225 | 33 |
+| tt | trap 10 ps, 1e-5 (reference) | 5.367 / 6.462 | 2.731 / 2.381 |  | 0.278 |  | 85157 | 97 |
+| tt | trap 5 ps, 1e-5 | 5.367 / 6.462 | 2.731 / 2.381 | +0.004 to +0.007 | 0.277 | -0.001 | 170091 | 183 |
+| tt | gear 10 ps, 1e-5 | 5.367 / 6.463 | 2.732 / 2.382 | -0.025 to -0.015 | 0.282 | +0.004 | 87481 | 105 |
+| tt | gear 30 ps | 5.371 / 6.466 | 2.738 / 2.389 | -0.289 to -0.185 | 0.300 | +0.022 | 28885 | 37 |
+| tt | gear 50 ps | 5.377 / 6.470 | 2.746 / 2.399 | -0.633 to -0.375 | 0.324 | +0.046 | 19472 | 35 |
+| tt | gear 100 ps | 5.381 / 6.473 | 2.753 / 2.405 | -0.840 to -0.519 | 0.536 | +0.258 | 17578 | 42 |
+| tt | trap 30 ps | 5.368 / 6.463 | 2.733 / 2.383 | -0.070 to -0.043 | 0.285 | +0.008 | 28426 | 39 |
+| tt | trap 50 ps | 5.369 / 6.465 | 2.735 / 2.387 | -0.208 to -0.118 | 0.313 | +0.035 | 17184 | 29 |
+| tt | trap 100 ps | 5.375 / 6.469 | 2.743 / 2.397 | -0.564 to -0.304 | 0.328 | +0.050 | 10496 | 25 |
+| tt | trap 70 ps | 5.372 / 6.467 | 2.740 / 2.392 | -0.382 to -0.216 | 0.279 | +0.001 | 12701 | 25 |
+| tt | trap 50 ps, 1e-3 | 5.369 / 6.464 | 2.736 / 2.387 | -0.210 to -0.130 | 0.270 | -0.008 | 17075 | 25 |
+| tt | trap 70 ps, 1e-3 | 5.372 / 6.467 | 2.741 / 2.393 | -0.425 to -0.258 | 0.320 | +0.042 | 12225 | 21 |
+| tt | trap 50 ps, 1e-3, trtol 20 | 5.369 / 6.464 | 2.736 / 2.387 | -0.210 to -0.132 | 0.285 | +0.007 | 17070 | 23 |
+| slow_cold | trap 10 ps, 1e-5 (reference) | 6.462 / 7.655 | 4.464 / 3.718 |  | 0.671 |  | 85114 | 95 |
+| slow_cold | gear 30 ps | 6.466 / 7.658 | 4.468 / 3.723 | -0.105 to -0.039 | 0.678 | +0.007 | 28457 | 32 |
+| slow_cold | gear 50 ps | 6.473 / 7.663 | 4.476 / 3.732 | -0.289 to -0.102 | 0.685 | +0.014 | 17724 | 27 |
+| slow_cold | gear 100 ps | 6.493 / 7.675 | 4.493 / 3.750 | -0.610 to -0.193 | 0.623 | -0.048 | 11901 | 27 |
+| slow_cold | trap 30 ps | 6.463 / 7.656 | 4.464 / 3.719 | -0.024 to -0.010 | 0.673 | +0.002 | 28425 | 37 |
+| slow_cold | trap 50 ps | 6.465 / 7.657 | 4.466 / 3.721 | -0.071 to -0.028 | 0.680 | +0.009 | 17098 | 25 |
+| slow_cold | trap 100 ps | 6.473 / 7.663 | 4.475 / 3.731 | -0.263 to -0.091 | 0.633 | -0.038 | 8876 | 17 |
+| slow_cold | trap 70 ps | 6.467 / 7.659 | 4.469 / 3.725 | -0.142 to -0.054 | 0.690 | +0.019 | 12301 | 21 |
+| slow_cold | trap 50 ps, 1e-3 | 6.464 / 7.657 | 4.466 / 3.721 | -0.073 to -0.031 | 0.678 | +0.007 | 17070 | 23 |
+| slow_cold | trap 70 ps, 1e-3 | 6.467 / 7.659 | 4.469 / 3.725 | -0.142 to -0.059 | 0.701 | +0.030 | 12224 | 18 |
+| slow_cold | trap 50 ps, 1e-3, trtol 20 | 6.464 / 7.657 | 4.466 / 3.721 | -0.072 to -0.031 | 0.675 | +0.004 | 17070 | 20 |
+| fast_hot | trap 10 ps, 1e-5 (reference) | 4.490 / 5.513 | 1.730 / 1.579 |  | 0.182 |  | 86559 | 104 |
+| fast_hot | gear 30 ps | 4.494 / 5.517 | 1.739 / 1.590 | -0.620 to -0.424 | 0.249 | +0.067 | 30596 | 48 |
+| fast_hot | gear 50 ps | 4.497 / 5.521 | 1.746 / 1.599 | -1.098 to -0.746 | 0.171 | -0.011 | 23834 | 50 |
+| fast_hot | gear 100 ps | 4.497 / 5.520 | 1.745 / 1.599 | -1.101 to -0.718 | 0.168 | -0.014 | 24415 | 58 |
+| fast_hot | trap 30 ps | 4.491 / 5.514 | 1.733 / 1.582 | -0.182 to -0.124 | 0.198 | +0.016 | 28444 | 42 |
+| fast_hot | trap 50 ps | 4.492 / 5.516 | 1.737 / 1.588 | -0.510 to -0.329 | 0.258 | +0.076 | 17772 | 32 |
+| fast_hot | trap 100 ps | 4.494 / 5.517 | 1.739 / 1.591 | -0.707 to -0.439 | 0.426 | +0.244 | 15120 | 38 |
+| fast_hot | trap 70 ps | 4.494 / 5.517 | 1.740 / 1.591 | -0.709 to -0.476 | 0.308 | +0.126 | 14853 | 35 |
+| fast_hot | trap 50 ps, 1e-3 | 4.493 / 5.516 | 1.738 / 1.588 | -0.539 to -0.373 | 0.257 | +0.075 | 17075 | 29 |
+| fast_hot | trap 70 ps, 1e-3 | failed: timestep too small at 31 ns (node vring) | | | | | | |
+| fast_hot | trap 50 ps, 1e-3, trtol 20 | 4.493 / 5.516 | 1.738 / 1.588 | -0.540 to -0.376 | 0.263 | +0.081 | 17070 | 28 |
 
 ### Setting for the whole-sensor decks
 
-The whole-sensor decks integrate with trap at a 50 ps cap and reltol 1e-3.
-Its trimmed error stays within 0.1 C of the reference's at every corner
-(+0.042, +0.014 and +0.091 C at tt, slow_cold and fast_hot). On the ring pair
-alone the script names trap at 70 ps and 1e-4 the cheapest (41189 points over
-the three corners against 51220 for trap at 50 ps and 1e-3), because the ring
-pair's points are set by the cap at either tolerance. The whole sensor is not:
-1 us of it at tt took 48555 accepted points at 50 ps and 1e-4 against 25339 at
-50 ps and 1e-3, and 20572 at 70 ps and 1e-3 (cost runs of benches/tsense.cir
-in build/convert, logic view, one run each). At 1e-4 the sensor costs about
-twice as much at either cap, and trap at 70 ps and 1e-3 leaves +0.384 C at
-fast_hot, so 50 ps at 1e-3 is the cheapest setting that holds. Trap at 30 ps
-and gear at 30 ps also stay within 0.1 C, but take 85294 and 87226 points on
-the ring pair. Gear at 50 ps leaves +0.106 C at tt and +0.242 C at fast_hot,
-and trap at 100 ps leaves +0.184 C at tt and +0.266 C at fast_hot.
+The whole-sensor decks integrate with trap at a 50 ps cap, reltol 1e-3 and
+trtol 20, the setting that the script names the cheapest within 0.1 C of the
+reference at every corner (+0.007, +0.004 and +0.081 C at tt, slow_cold and
+fast_hot, 51210 points over the three corners). On the ring pair alone trtol
+changes next to nothing, because the ring nodes are integrated at the cap
+(17070 points at either trtol, against 17000 steps of 50 ps in the five
+170 ns transients). In the whole sensor, trtol sets the steps on the 1.2 V
+edges of the shifters, window and counter, where 20 in place of 7 saves
+16 % of the CPU time (CI over its budget, above), and conversions at -20, 25
+and 100 C read the same codes at both.
 
-Trap at 50 ps still reads the ratio 0.24 to 0.35 % low at tt and 0.57 to
-0.85 % low at fast_hot, so N reads 0.3 to 7.4 LSB under the reference. Most
-of that is a common factor, and the two-point trim also takes out the part
-that changes linearly with temperature. What it leaves is the bend of the
-error over temperature, which moves the trimmed error by at most 0.052 C. The
-ratio error spreads more over temperature with gear than with trap at every
-cap and corner.
+trap at 70 ps with reltol 1e-3 stopped with too small a timestep at
+fast_hot, and with reltol 1e-4 it left +0.126 C there. Gear at 100 ps left
++0.258 C at tt and trap at 100 ps +0.244 C at fast_hot. Trap at 30 ps and
+gear at 30 ps stay within 0.1 C, but take about 85300 and 87900 points over
+the three corners.
 
-Gear takes more points than trap at 50 and 100 ps at every corner. At those
-caps its truncation-error control, rather than the cap, sets most of its
-steps. At tt gear took about as many points at 100 ps as at 50 ps, and at
-fast_hot it took more.
+Trap at 50 ps still reads the ratio 0.13 to 0.21 % low at tt and 0.38 to
+0.54 % low at fast_hot, so N reads about 0.7 to 4.8 LSB under the reference.
+Most of that is a common factor, and the two-point trim also takes out the
+part that changes linearly with temperature. What it leaves is the bend of
+the error over temperature, which moves the trimmed error by at most
+0.081 C. The ratio error spreads more over temperature with gear than with
+trap at every cap and corner.
 
-These figures replace, as the record, the earlier single measurement at tt on
-a stiff 0.89 V rail, which read the ratio 0.23 % low with trap at 50 ps and
-1.0 % low with gear at 50 ps. The new runs read 0.24 to 0.35 % and 0.78 to
-1.13 % low at tt, and the two outer corners are added.
-
-The record covers the ring pair alone at reltol 1e-4 and 1e-3. The counter,
-whose first stages have faster edges than the level shifters that load the
-rings here, is not part of it. The view check (view_check) compares the whole
-sensor in both views at this setting.
+The record covers the ring pair alone. The counter, whose first stages have
+faster edges than the level shifters that load the rings here, is not part
+of it. The view check (view_check) compares the whole sensor in both views at
+the deck's setting.
