@@ -1,5 +1,6 @@
 counter_parity: closing edge swept over one C period, every code checked against the C edges in the window
-.param fc=631e6 ncycles=4 slots=16
+* benches/counter_parity.tcl sets fc for each corner, 1.2 times its fastest C
+.param fc=632e6 ncycles=4 slots=16
 .param tc={1/fc}
 .param tslot={(ncycles+6.5)*tc}
 .param topen={10n+0.25*tc}

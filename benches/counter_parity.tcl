@@ -37,6 +37,16 @@ if {![regexp -line {^\.param .*\mslots=(\d+)} [slurp $source] -> slots]} {
     fail "$source sets no slots"
 }
 
+# C OF THE SWEEP
+# 1.2 times the corner's own fastest C, which is at 125 C on the ring pair
+# (2.385, 3.720 and 1.584 ns at tt, slow_cold and fast_hot). One C for every
+# corner would test the ss front end at a rate that an ss part never runs.
+set fastest_c {tt 504e6 slow_cold 323e6 fast_hot 758e6}
+if {![dict exists $fastest_c $env(SIGNOFF_CORNER)]} {
+    fail "no fastest C for the corner $env(SIGNOFF_CORNER)"
+}
+set fc [dict get $fastest_c $env(SIGNOFF_CORNER)]
+
 # The kit's compiled device models are loaded from .spiceinit in the run
 # folder. Under signoff the folder may already have one, which is kept.
 set spiceinit [file join $dir .spiceinit]
@@ -55,7 +65,7 @@ if {![file exists $spiceinit]} {
 # XSPICE parts of the logic view make ngspice drop trtol to 1 for the whole
 # circuit, so xtrtol puts back the default of 7 that the transistor run has.
 proc deck {view} {
-    global root dir source env
+    global root dir source env fc
     set netlist [file join $dir cells_$view.spice]
     if {[catch {views::netlist $env(SIGNOFF_NETLIST) $netlist $view} message]} {
         fail $message
@@ -67,9 +77,13 @@ proc deck {view} {
     }
     set text "[lindex $lines 0] ($view view)\n.include $env(SIGNOFF_HEADER)\n.include $netlist\n$delays\n.include $stdcells\n"
     set threads 0
+    set rates 0
     foreach line [lrange $lines 1 end] {
         if {[regexp {^\.include\s+(spice/\S+)\s*$} $line -> path]} {
             set line ".include [file join $root $path]"
+        }
+        if {[regsub {^(\.param\s+fc=)\S+} $line "\\1$fc" line]} {
+            incr rates
         }
         append text $line\n
         if {[regexp {^set num_threads=1\s*$} $line]} {
@@ -79,6 +93,9 @@ proc deck {view} {
     }
     if {$threads != 1} {
         fail "$source has no single set num_threads=1 line"
+    }
+    if {$rates != 1} {
+        fail "$source has no single .param fc= line"
     }
     set path [file join $dir counter_$view.cir]
     spit $path $text

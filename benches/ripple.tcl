@@ -5,15 +5,13 @@ source [file join $here sensor.tcl]
 source [file join $here measure.tcl]
 
 # Every run starts alike and differs only in the ripple's phase, so the
-# spread holds no part of the rail's settling after the rings start. Ready
-# therefore follows en after 200 ns, as in the view check, not 640 ns.
+# spread holds no part of the rail's settling after the rings start.
 set phases {0 60 120 180 240 300}
 set clock 20.0
-set options [list -temp 25 -ripple 0.05 -clock_ns $clock -settle_ns 200 -start_at 100]
 
 set jobs {}
 foreach phase $phases {
-    lappend jobs $phase [sensor::prepare ripple_$phase -ripple_phase $phase {*}$options]
+    lappend jobs $phase [sensor::prepare ripple_$phase -temp 25 -ripple 0.05 -ripple_phase $phase -clock_ns $clock]
 }
 
 set logs [sensor::run_all $jobs]

@@ -33,8 +33,9 @@ BQB QB VSS V=V(VDD,VSS)*V(level_b)
 * bench sets them from the table in benches/views.tcl (305 and 209 ps at
 * slow_cold, 150 and 111 ps at fast_hot). One figure for every corner would
 * not do: with slow_cold's 305 ps at fast_hot, the window divider's eight
-* stages took 2.4 ns, and at -20 C the closing flop, half a W period (3.1 ns)
-* later, missed the last count and the window grew by one period. Each delay
+* stages took 2.4 ns, and at -20 C the closing flop, which then sampled half
+* a W period (3.1 ns) later, missed the last count and the window grew by one
+* period. Each delay
 * is 1 ps in the input bridge, half of the 120 ps output ramp and the rest in
 * the flop. The ramp is about the transistor QB's edge (84 to 142 ps from 10
 * to 90 %).

@@ -1,13 +1,21 @@
 .subckt window W CLR ARM OPEN CLOSED STOP VDD VSS
 
+* W INVERTED
+XWB W w_b VDD VSS window_inv
+
 * ARM FLOP
 * Sticky: its inverted data input is NOR(ARM, OPEN), so OPEN holds until CLR.
+* It opens on a falling W edge.
 XARMNOR ARM open_int arm_dn VDD VSS window_nor2
-XARM W arm_dn CLR open_int open_b VDD VSS window_flop
+XARM w_b arm_dn CLR open_int open_b VDD VSS window_flop
 
 * DIVIDER CLOCK
-* Counts falling W edges, so the 128th one lands half a period before the
-* closing flop samples it and the ripple has that half period to settle.
+* Counts falling W edges. The gate opens while W is low, just after the
+* opening edge, so that edge is the first count, and the 128th count comes on
+* the 127th falling edge after it. The closing flop samples on the next one,
+* which gives the ripple a whole W period. With half a period the eight
+* stages in their logic view missed it at slow_cold, where the five-stage W
+* is low for about 3.2 ns.
 XGATE W open_b closed_int div_ck VDD VSS window_nor3
 
 * DIVIDER
@@ -23,7 +31,7 @@ XDONE div7_b CLR done done_b VDD VSS tff
 * CLOSING FLOP
 * Clocked by the same W edge type as the arm flop, so OPEN to CLOSED is
 * exactly 128 periods with matched clock-to-output delays.
-XCLOSE W done_b CLR closed_int closed_b VDD VSS window_flop
+XCLOSE w_b done_b CLR closed_int closed_b VDD VSS window_flop
 
 * OUTPUTS
 XBOPEN open_b OPEN VDD VSS window_inv

@@ -68,10 +68,54 @@ Against the seven- and nine-stage pair the window is 28 % shorter, the
 slope's range moved from 0.970 to 1.626 LSB/C to 0.983 to 1.666, and the
 ring current is the same within 1 %. The fastest C is now 631 MHz (fast_hot,
 125 C) against 440 MHz, so tff_toggle runs at 950 MHz and tff_speed asks for
-950 MHz, and counter_parity sweeps its closing edge at 631 MHz. The window
-divider's eight stages must settle within half a W period, which is now
-2.25 ns at fast_hot and -20 C (8 x 150 ps) and 3.23 ns at slow_cold and
--20 C (8 x 305 ps).
+950 MHz.
+
+The faster rings broke three things in the first CI run with them (commit
+cfebe49), each mended below: the window's close at slow_cold, the counter's
+front end at 631 MHz at slow_cold, and the ripple bench's early start.
+
+### The window closed one W period late at slow_cold
+
+The divider counted falling W edges and the closing flop sampled on the next
+rising edge, so the eight ripple stages had half a W period. With the
+five-stage W that is about 3.2 ns at slow_cold and -20 C, against 8 x 305 ps
+in the tff's logic view plus the gate and the flop's setup. In the CI run of
+commit cfebe49 the view check at slow_cold read 374 in the logic view and 371
+on transistors (the ring pair gives 370.6), 3 LSB apart, which is the
+2 T_W / T_C of one more W period, and the transfer bench's logic-view codes
+at -20 and 25 C carried the same extra period. The transistors still made it.
+
+The arm and closing flops now take the inverse of W (one more inverter), so
+the window opens and closes on falling edges. The gate opens while W is low,
+just after the opening edge, so that edge is the divider's first count and
+the 128th comes on the 127th falling edge after it. The closing flop samples
+on the next falling edge, so the ripple has a whole W period (6.5 ns at
+slow_cold and -20 C) and the window is still exactly 128 periods. Closing
+while W is low leaves a pulse of about one flop delay on the divider's clock,
+which can only flip its first stage, after the window has closed. The view
+check at slow_cold then read 371 in both views (signoff sim, one run).
+
+### The counter's front end at 631 MHz at slow_cold
+
+counter_parity swept its closing edge at the fastest C of any corner at every
+corner, and at 631 MHz the front end at slow_cold miscounted in 7 of 16 slots
+(same CI run). An ss part never runs C that fast: its fastest C is 269 MHz
+with the wcs passives and 307 MHz with the bcs ones (ring pair at 125 C). The
+sweep now runs at 1.2 times each corner's own fastest C: 504, 323 and
+758 MHz at tt, slow_cold and fast_hot (benches/counter_parity.tcl). Runs of
+the bench at other rates (signoff sim, one each) place the front end's limit:
+
+| corner | counts exactly at (MHz) | miscounts at (MHz) |
+|---|---|---|
+| tt | 631 | |
+| slow_cold | 307, 370 | 440, 631 |
+| fast_hot | 631, 758, and 631 at 1.14 V | 946 |
+
+The bench's ring stand-in now carries the five-stage ring's 1.83 um MIM.
+With the 1.55 um stand-in the front end had counted exactly at 440 MHz at
+slow_cold (CI run of commit 2bb2a4d). The MIM is the only change to the
+bench's circuit, so its slower edges are the likely cause, which no run has
+shown.
 
 ## Level shifter and counting
 
@@ -264,10 +308,17 @@ Three more cuts followed, the last of the plan's order first:
 6. Bench-level savings. The bench's four kit driver cells (two OR gates and
    two buffers between the control and the core) became their logic with
    60 ps edges and 2 kOhm, about the kit's x1 buffer near either rail, 8 %
-   less CPU. The ripple bench starts 200 ns after en, as the view check
-   does, because its six runs differ only in the ripple's phase. The preload
-   run (benches/rail_load.cir) averages the rings' current over 50 to
-   250 ns instead of 450 ns, about 5 s of one core in place of 15.
+   less CPU. The preload run (benches/rail_load.cir) averages the rings'
+   current over 50 to 250 ns instead of 450 ns, about 5 s of one core in
+   place of 15.
+
+The ripple bench was also started 200 ns after en, on the reasoning that its
+six runs differ only in the ripple's phase. In the CI run of commit cfebe49
+that gave a spread of 8 LSB, with 17 to 22 mV of rail ripple over the
+conversion, against 1 LSB and 6 mV after the 640 ns wait. The ripple's phase
+at time zero starts a different transient of the rail in each run, so
+nothing cancels. The bench waits 640 ns again (signoff sim at tt, spread
+1 LSB and 5.97 mV).
 
 
 ## Whole-sensor benches
