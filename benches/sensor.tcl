@@ -227,15 +227,19 @@ proc sensor::prepare {name args} {
 # RUN
 # One ngspice process, one thread, its output in run.log of the run folder.
 # Runs started together are niced, so that a lone long run keeps a whole core
-# while the others share the rest.
+# while the others share the rest. Each process waits for one of the
+# machine's slots (benches/slot.sh), which all benches share.
 proc sensor::start {folder {niceness 0} {deck ""} {log run.log}} {
+    variable root
     if {$deck eq ""} {
         set deck $sensor::deck
     }
+    set slot [file join $root benches slot.sh]
+    set slots [file join $root build slots]
     # stdout is line buffered, so that echo lines and ngspice's own notes on
     # stderr land in the log in the order they were written.
-    set script {cd "$1" && nice -n "$3" stdbuf -oL ngspice -b "$2" > "$4" 2>&1; echo "exit $?"}
-    return [open |[list sh -c $script sh [file normalize $folder] $deck $niceness $log] r]
+    set script {cd "$1" && nice -n "$3" "$5" "$6" stdbuf -oL ngspice -b "$2" > "$4" 2>&1; echo "exit $?"}
+    return [open |[list sh -c $script sh [file normalize $folder] $deck $niceness $log $slot $slots] r]
 }
 
 # PRELOAD

@@ -12,6 +12,7 @@ set sensor::corner tt
 set work [file join $root build tests sensor]
 file delete -force $work
 file mkdir [file join $work benches]
+file copy [file join $root benches slot.sh] [file join $work benches slot.sh]
 
 proc slurp {path} {
     set file [open $path]
