@@ -29,17 +29,22 @@ fi
 mkdir -p "$dir" || { echo "slot.sh: cannot make $dir" >&2; exit 2; }
 
 # WAIT FOR A FREE SLOT
-# The lock stays on descriptor 9, which the command inherits, until both end.
+# Waiting processes queue on one lock, so that only the first of them looks
+# for a free slot. The slot's lock stays on descriptor 9, which the command
+# inherits, until both end.
+exec 8>>"$dir/queue" || { echo "slot.sh: cannot open $dir/queue" >&2; exit 2; }
+flock 8 || { echo "slot.sh: cannot lock $dir/queue" >&2; exit 2; }
 while :; do
     slot=0
     while [ "$slot" -lt "$cores" ]; do
         exec 9>>"$dir/slot$slot" || { echo "slot.sh: cannot open $dir/slot$slot" >&2; exit 2; }
         if flock -n 9; then
+            exec 8>&-
             "$@"
             exit $?
         fi
         exec 9>&-
         slot=$((slot + 1))
     done
-    sleep 1
+    sleep 0.5
 done

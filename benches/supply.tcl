@@ -4,16 +4,19 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here sensor.tcl]
 source [file join $here measure.tcl]
 
-# The fastest clock, because the reading does not depend on it. The runs
-# take the default settle (0.5 mV at most left at ready), and the shift
-# compares them, so most of what is left cancels as well.
+# The fastest clock, because the reading does not depend on it. The shift
+# compares runs that start alike, so the rail's settling after the rings
+# start (about 2 mV at 200 ns) is common to them and cancels, as in the view
+# check. Ready therefore follows en after 200 ns, not 640 ns, and start is
+# high from 100 ns.
 set clock 20.0
+set options [list -clock_ns $clock -settle_ns 200 -start_at 100]
 
 set jobs {}
 foreach volts {1.14 1.20 1.26} {
-    lappend jobs $volts [sensor::prepare supply_$volts -temp 25 -supply $volts -clock_ns $clock]
+    lappend jobs $volts [sensor::prepare supply_$volts -temp 25 -supply $volts {*}$options]
 }
-lappend jobs hot [sensor::prepare supply_hot -temp 100 -clock_ns $clock]
+lappend jobs hot [sensor::prepare supply_hot -temp 100 {*}$options]
 
 set logs [sensor::run_all $jobs]
 set raws [dict create]
