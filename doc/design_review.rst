@@ -205,9 +205,11 @@ the plan for corners, mismatch, layout, model and logic.
        machine.
      - medium
      - A 200 core-minute budget with a fixed order of cuts that never drops a
-       row or a corner. Logic views, a settled start with the rings' load
-       carried until en, and shorter block benches are taken; CI still took
-       277.6 core-minutes (commit 2bb2a4d), and fewer ring stages, the last
-       cut, is not taken. Not met.
+       row or a corner. Every cut of the order is taken, five-stage rings
+       last, with trtol 20, bench drivers as logic, one slot a core for the
+       whole-sensor processes and a 200 ns settle in the supply bench. The
+       CI run of commit e8d7539 on two cores took 186.6 core-minutes and
+       95.6 minutes; on eight cores the same commit took 214.8
+       core-minutes. Met on two cores, not on eight.
      - README (core-minutes of every bench from a named CI run);
        doc/design_notes.md (CI over its budget); pending (ci_budget)

@@ -5,12 +5,12 @@ power-management chip on IHP SG13G2 (sg13_lv devices). It runs from 1.14 to
 1.26 V over -20 to 125 C and reports die temperature as a signed code of 1 C
 per LSB, for thermal foldback and over-temperature shutdown.
 
-Two ring oscillators share a local 0.89 V rail from a small LDO. The window
-ring W is built from two-high stacks of 0.35 um devices and slows down with
-temperature. The counted ring C is built from minimum-length plain inverters
-and speeds up. The window lasts 128 periods of W, and both edges of C are
-counted during it, so the raw code rises with temperature. The control
-corrects the code from the offset, gain and curvature trim words.
+Two five-stage ring oscillators share a local 0.89 V rail from a small LDO.
+The window ring W is built from two-high stacks of 0.35 um devices and slows
+down with temperature. The counted ring C is built from minimum-length plain
+inverters with MIM loads and speeds up. The window lasts 128 periods of W, and
+both edges of C are counted during it, so the raw code rises with temperature.
+The control corrects the code from the offset, gain and curvature trim words.
 
 ```
             VREF  IBIAS
@@ -28,9 +28,11 @@ corrects the code from the offset, gain and curvature trim words.
 ## Results
 
 Every figure in this section comes from schematic netlists (no block is drawn
-yet) and from the CI run of commit 2bb2a4d: .ci/run on a clean clone, 8
-cores, empty HOME, `signoff run signoff/tsense.toml` inside it. The row tables
-are signoff's own report of that run (build/signoff/tsense/spec/table.md and
+yet) and from the CI run of commit e8d7539: .ci/run on a clean clone, pinned
+by taskset to two of the machine's eight cores, empty HOME, `signoff run
+signoff/tsense.toml` inside it. A run of the same commit on all eight cores
+gave the same report, figure for figure. The row tables are
+signoff's own report of that run (build/signoff/tsense/spec/table.md and
 values.csv). The run ended SIGNOFF OPEN: 26 of 35 rows passed, and the 9 that
 failed are all on the pending list (supply_current and eight rows of parts not
 built yet); the planted fault was caught. The whole-sensor benches ran in the
@@ -38,19 +40,19 @@ logic view of the counting chain.
 
 | row | limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| conversion_time (us) | at most 2.0 | 1.40 | 1.64 | 1.24 |
-| resolution_coarse (C/LSB) | at most 1.2 | 0.833 | 1.029 | 0.709 |
-| resolution_fine (C/LSB) | at least 0.5 | 0.744 | 0.870 | 0.635 |
+| conversion_time (us) | at most 2.0 | 1.08 | 1.24 | 0.96 |
+| resolution_coarse (C/LSB) | at most 1.2 | 0.833 | 1.000 | 0.687 |
+| resolution_fine (C/LSB) | at least 0.5 | 0.735 | 0.877 | 0.617 |
 | trim2_error (C) | at most 2.5 | 1 | 1 | 1 |
 | trim2_error_stretch (C) | at most 1.5 | 1 | 1 | 1 |
-| trim1_error_stretch (C) | at most 3.0 | 2 | 17, missed | 13, missed |
-| function_corners (LSB) | at least 1 | 33.25 | 28.75 | 39 |
-| supply_shift (C) | at most 3.0 | 0 | 0 | 1.30 |
+| trim1_error_stretch (C) | at most 3.0 | 2 | 18, missed | 15, missed |
+| function_corners (LSB) | at least 1 | 34 | 28.5 | 40.5 |
+| supply_shift (C) | at most 3.0 | 0.758 | 0.904 | 0 |
 | ripple_spread (LSB) | at most 2 | 1 | | |
 | function_typical (LSB) | at most 1 | 0 | | |
 | supply_current (uA) | at most 100 | not measured, pending | | |
-| ldo_stability (deg) | at least 45 | 58.6 | 54.8 | 59.0 |
-| ldo_startup (us) | at most 10 | 2.00 | 2.21 | 1.97 |
+| ldo_stability (deg) | at least 45 | 58.5 | 54.8 | 59.1 |
+| ldo_startup (us) | at most 10 | 2.00 | 2.21 | 1.96 |
 | trim_offset_cover, trim_gain_cover, model_agreement, logic and flow rows | | not built, pending | | |
 
 trim1_error_stretch is a stretch row, which gates nothing: the one-point trim
@@ -62,91 +64,89 @@ The project's own rows, from the same report:
 
 | row | limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| ring_window (us) | at most 1.6 | 1.156 | 1.368 | 0.987 |
-| ring_slope, ring_slope_max (LSB/C) | 0.9 to 1.9 | 1.211 to 1.398 | 0.970 to 1.178 | 1.453 to 1.626 |
-| counter_odd_codes / counter_even_codes | at least 1 / 1 | 9 / 7 | 6 / 10 | 7 / 9 |
+| ring_window (us) | at most 1.6 | 0.827 | 0.980 | 0.706 |
+| ring_slope, ring_slope_max (LSB/C) | 0.9 to 1.9 | 1.236 to 1.416 | 0.983 to 1.184 | 1.497 to 1.666 |
+| counter_odd_codes / counter_even_codes | at least 1 / 1 | 8 / 8 | 7 / 9 | 9 / 7 |
 | counter_count_exact, counter_views_equal | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
 | tff_toggle, tff_clear, tff_hold | 1 each | 1 each | 1 each | 1 each |
-| tff_speed (MHz) | at least 660 | 2800 | 2000 | 4000 |
-| ldo_settled_by_ready (us) | at most 4 | 2.61 | 2.73 | 2.72 |
-| ldo_ripple (mV) | at most 5 | 1.85 | 1.33 | 2.76 |
-| ldo_line_shift (mV) | at most 1.2 | 0.117 | 0.401 | 0.083 |
-| view_check (LSB) | at most 1 | 0 | 0 | 0 |
+| tff_speed (MHz) | at least 950 | 2800 | 2000 | 4000 |
+| ldo_settled_by_ready (us) | at most 4 | 2.60 | 2.73 | 2.71 |
+| ldo_ripple (mV) | at most 5 | 1.84 | 1.33 | 2.75 |
+| ldo_line_shift (mV) | at most 1.2 | 0.121 | 0.404 | 0.080 |
+| view_check (LSB) | at most 1 | 0 | 0 | 1 |
 | op_sweep (failed operating points of 60) | 0 | 0 | 0 | 0 |
+
+The view check at fast_hot sits on its limit: the conversion wholly on
+transistors read 878 and the logic view 879.
 
 What the whole-sensor benches printed in the same run (their command.log
 under build/signoff/tsense/spec), beside the row figures:
 
 | figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| transfer: raw at -20 / 25 / 60 / 100 / 125 C | 492 / 546 / 590 / 643.75 / 677 | 366 / 409.75 / 446 / 491.25 / 520 | 642 / 705.5 / 757 / 820 / 859 |
-| transfer: trim words gain / offset / curve | 786 / 2054 / -189 | 942 / 1530 / -249 | 671 / 2669 / -139 |
-| supply: raw at 1.14 / 1.20 / 1.26 V, 25 C | 546 / 546 / 546 | 410 / 410 / 410 | 703 / 705 / 705 |
-| view_check: raw on transistors / logic view | 546 / 546 | 366 / 366 | 859 / 859 |
+| transfer: raw at -20 / 25 / 60 / 100 / 125 C | 501 / 555 / 600 / 654 / 688 | 371 / 416 / 453 / 497.5 / 526 | 656 / 721.5 / 775 / 838.5 / 879 |
+| transfer: trim words gain / offset / curve | 776 / 2088 / -179 | 942 / 1555 / -232 | 656 / 2730 / -130 |
+| supply: raw at 1.14 / 1.20 / 1.26 V, 25 C | 556 / 555 / 555 | 416 / 415 / 415 | 721 / 721 / 721 |
+| view_check: raw on transistors / logic view | 555 / 555 | 371 / 371 | 878 / 879 |
 | op_sweep: worst rail error (mV) | 0.64 | 0.72 | 0.62 |
-| counter_parity: counter current at the fastest C (uA) | 12.1 | 11.0 | 16.0 |
+| counter_parity: counter current at 1.2 times the fastest C (uA) | 13.8 | 8.1 | 28.4 |
 
-At tt the ripple bench read 546, 545, 545, 546, 546 and 546 at its six
-phases, with 3.5 to 6.0 mV peak to peak on the rail over a conversion. ldo_psr's
-small-signal gain gives 1.85 mV of amplitude (3.7 mV peak to peak), and the
-transfer runs at tt, with no ripple, 0.2 to 0.5 mV; the difference has not
-been investigated. The sequence bench raised done
-1190 ns into each 2 us slot with raw 546 twice, and its conversion wholly on
-transistors read 546 with 48.1 uA of VDD plus IBIAS current (idd_core_ua,
-without the control).
-
-After that run, benches/ring_pair.sp was changed to skip Newton's first
-iteration at its operating points, which had needed ngspice's transient
-fallback at slow_cold. Rerun at each corner with `signoff sim`, its row figures
-agree with the table above within 0.0002 LSB/C.
+At tt the ripple bench read 556, 555, 555, 556, 556 and 556 at its six
+phases, with up to 5.97 mV peak to peak on the rail over a conversion. The
+sequence bench raised done 890 ns into each 2 us slot with raw 555 twice, and
+its conversion wholly on transistors read 555 with 54.9 uA of VDD plus IBIAS
+current (idd_core_ua, without the control).
 
 ## Cost of the whole sensor
 
-The whole-sensor deck holds 224 MOS devices with the counting chain in its
+The whole-sensor deck holds 183 MOS devices with the counting chain in its
 logic view (every tff and the counter's output drivers as XSPICE logic
-between bridges) and 716 with it wholly on transistors, the bench's four kit
-driver cells included (ngspice's expanded listing of the cost runs). `make cost`, 1 us of the deck of
-commit 54bc94d at trap, 50 ps cap and reltol 1e-3, four runs side by side on
-an otherwise idle 8-core machine, one run each:
+between bridges) and 675 with it wholly on transistors (ngspice's expanded
+listing). `make cost`, 1 us of the deck of commit 0e2e19f at trap, 50 ps cap,
+reltol 1e-3 and trtol 20, four runs side by side on the 8-core machine
+otherwise idle, one run each:
 
 | corner | view | accepted points | CPU (s) |
 |---|---|---|---|
-| tt | logic | 24665 | 93.0 |
-| tt | transistor | 24451 | 363.0 |
-| slow_cold | logic | 23128 | 79.5 |
-| slow_cold | transistor | 23146 | 325.6 |
+| tt | logic | 21867 | 82.2 |
+| tt | transistor | 21071 | 329.2 |
+| slow_cold | logic | 21252 | 68.0 |
+| slow_cold | transistor | 20854 | 308.0 |
 
-Each run with a settled start is preceded by benches/rail_load.cir, about 15 s
-of one core, which measures the load that the rail carries until en.
+The same deck's runs vary by about 15 % in CPU time from one hour to the next
+on this machine. Each run with a settled start is preceded by
+benches/rail_load.cir, 5 to 10 s of one core, which measures the load that
+the rail carries until en.
 
-The CI run of commit 2bb2a4d took 277.6 core-minutes (make test: 16510 s user
-and 147 s system) and 39.1 minutes of wall time on 8 cores. That is over the
-budget of 200 core-minutes, which is what fits CI's 120 minutes on a 2-core
-machine; on 2 cores the run would take about 139 minutes. ci_budget is on the
-pending list, and doc/design_notes.md (CI over its budget) gives the cuts
-taken and the one left. Each bench's ngspice CPU time and wall time in that
-run, sampled every 2 s by .ci/bench_cpu.sh (its report split by corner, run on
-the run's own samples); all benches start together and share the cores:
+The CI run of commit e8d7539 on two cores took 186.6 core-minutes (11110 s
+user and 88 s system) and 95.6 minutes of wall time, within the budget of
+200 core-minutes that fits CI's 120 minutes on a 2-core machine. taskset
+held the whole run to two cores, so signoff ran two benches at a time and
+the slots were two. The same commit on all eight cores took 214.8
+core-minutes and 32.6 minutes, over the budget: the same runs took 5 to
+31 % more CPU time there, and this machine's speed varies by about 15 % from
+one run to the next (doc/design_notes.md, CI over its budget). ci_budget
+stays on the pending list for the 8-core figure. Each bench's ngspice CPU
+time and wall time in the 2-core run, sampled every 2 s by .ci/bench_cpu.sh:
 
 | bench | tt core-min / wall-min | slow_cold | fast_hot |
 |---|---|---|---|
-| transfer (5 processes) | 35.9 / 33.0 | 34.5 / 32.7 | 39.2 / 33.7 |
-| supply (4 processes) | 16.9 / 19.1 | 15.9 / 18.6 | 17.9 / 19.8 |
-| view_check (2 processes, one on transistors) | 13.1 / 13.3 | 12.6 / 12.9 | 13.9 / 13.6 |
-| ripple (6 processes) | 24.6 / 18.6 | | |
-| sequence (2 processes, one on transistors) | 23.5 / 34.0 | | |
-| counter_parity (2 processes) | 2.8 / 2.2 | 2.7 / 2.1 | 2.6 / 2.0 |
-| ldo_start | 2.0 / 2.0 | 1.1 / 1.1 | 2.8 / 2.9 |
-| tff_toggle | 1.3 / 1.3 | 1.3 / 1.4 | 1.4 / 1.4 |
-| ring_pair | 1.0 / 1.0 | 1.0 / 1.0 | 1.1 / 1.1 |
-| op_sweep | 0.7 / 0.7 | 0.6 / 0.6 | 0.7 / 0.6 |
-| ldo_loop | 0.5 / 0.5 | 0.5 / 0.5 | 0.5 / 0.5 |
-| ldo_psr | 0.3 / 0.3 | 0.3 / 0.3 | 0.4 / 0.3 |
-| fault ldo_miller_to_vss (ldo_loop) | 0.5 / 0.5 | 0.5 / 0.5 | 0.6 / 0.6 |
+| transfer (5 processes) | 23.7 / 24.6 | 23.2 / 15.6 | 25.3 / 17.4 |
+| supply (4 processes) | 7.4 / 7.5 | 7.9 / 4.5 | 7.8 / 8.2 |
+| view_check (2 processes, one on transistors) | 7.8 / 6.4 | 7.6 / 7.7 | 9.3 / 8.4 |
+| ripple (6 processes) | 14.6 / 9.5 | | |
+| sequence (2 processes, one on transistors) | 17.9 / 20.3 | | |
+| counter_parity (2 processes) | 3.4 / 2.7 | 4.0 / 3.1 | 2.5 / 2.0 |
+| ldo_start | 1.9 / 1.8 | 1.0 / 1.0 | 2.3 / 2.4 |
+| tff_toggle | 1.7 / 1.7 | 1.5 / 1.5 | 1.6 / 1.6 |
+| ring_pair | 1.1 / 1.1 | 1.2 / 1.2 | 1.3 / 1.3 |
+| op_sweep | 1.0 / 0.9 | 1.7 / 1.6 | 1.1 / 1.1 |
+| ldo_loop | 0.5 / 0.5 | 0.5 / 0.4 | 0.5 / 0.5 |
+| ldo_psr | 0.3 / 0.3 | 0.3 / 0.3 | 0.3 / 0.3 |
+| fault ldo_miller_to_vss (ldo_loop) | 0.4 / 0.4 | 0.4 / 0.4 | 0.4 / 0.4 |
 
-All ngspice processes together took 275.8 core-minutes; the rest of the run
-(Icarus builds, xschem, the project's own tests) took about 2.
-
+All ngspice processes together took 183.4 core-minutes; the rest of the run
+(Icarus builds, xschem, the project's own tests) took about 3.
 ## Ports
 
 | port | direction | description |
@@ -211,6 +211,10 @@ failure is on the list in signoff/pending.
   otherwise idle machine.
 - `make nominal` refits the curvature line; `make accuracy` reruns the ring
   pair's integration record (about 32 CPU-minutes, kept out of CI).
+- Every whole-sensor ngspice process, from any bench, waits for one of as
+  many slots as the process may use cores (benches/slot.sh, lock files in
+  build/slots, flock from util-linux), so that benches started together do
+  not crowd the cores. `TSENSE_SLOTS=N` sets another count.
 - benches/tsense.cir is the whole-sensor deck. It runs by hand with ngspice
   from a run folder that holds run.spice (corner, cells in their view,
   parameters), as `make convert` writes in build/convert/tt/convert_logic.

@@ -320,6 +320,52 @@ at time zero starts a different transient of the rail in each run, so
 nothing cancels. The bench waits 640 ns again (signoff sim at tt, spread
 1 LSB and 5.97 mV).
 
+With cuts 4 to 6 the CI run of commit cfebe49 took 175.9 core-minutes on the
+machine used until then. The machine that followed is slower. `make cost` on
+the deck of commit 0e2e19f took 82.2 s for 1 us of the logic view at tt and
+329.2 s wholly on transistors, against 60.7 and 279.3 s for the deck of
+commit cfebe49 before, with the accepted points within 1.2 %. The CI run of
+commit 0e2e19f took 242.1 core-minutes there. Its benches all started
+together, about 35 ngspice processes on 8 cores, and the four supply runs at
+tt took 183 s each in CI against 136 s when rerun from the same folders, four
+side by side. Two more cuts followed:
+
+7. Slots. Every whole-sensor process, the preload runs included, waits for
+   one of as many slots as the process may use cores (benches/slot.sh, a
+   lock file a slot), so that the benches together never run more of them
+   than there are cores. The CI run of commit 1f5fbc0 took 210.9
+   core-minutes. About 5 of them went to waiting processes, each of which
+   polled every slot once a second. They now queue on one lock, and only the
+   first polls.
+8. The supply bench starts 200 ns after en, as the view check does, because
+   its runs start alike and the shift compares them. Rerun at each corner
+   with `signoff sim`, the codes at 1.14, 1.20 and 1.26 V were 556, 555 and
+   555 at tt (555, 556 and 555 after 640 ns), 416, 415 and 415 at slow_cold
+   (the same) and 721 at every supply at fast_hot (722), and the shift read
+   0.758, 0.904 and 0 C against 0.765, 0.915 and 0 C. Each run takes 25 %
+   fewer points.
+
+The CI run of commit e8d7539 on 8 cores took 214.8 core-minutes (12793 s
+user and 97 s system) and 32.6 minutes of wall time, 211.7 of them in
+ngspice. The same work ran slower in it than in the run of commit 1f5fbc0,
+bench for bench, with nothing changed in those benches: transfer 80.4 against
+73.7 core-minutes, ripple 18.7 against 15.8. Eight copies of one deck side by
+side took 5 % longer each than four (143 against 136 s), so the spread is the
+machine's own from one hour to the next, not the number of processes.
+
+On the machine's two cores, the same commit took 186.6 core-minutes (11110 s
+user and 88 s system) and 95.6 minutes of wall time: .ci/run on a clean
+clone under taskset, so that signoff ran two benches at a time and
+benches/slot.sh gave two slots, as on a 2-core machine. Its report equals the
+8-core run's figure for figure. Each bench took less CPU time than on
+eight cores: transfer 72.2 core-minutes against 80.4, supply 23.1 against
+25.5, view_check 24.7 against 32.3, ripple 14.6 against 18.7, sequence 17.9
+against 18.8, and the block benches, op_sweep and the fault 30.9. The budget is met on two cores, the case that it stands for, with
+13.4 core-minutes and 24 minutes of wall time to spare, and missed by
+14.8 core-minutes on eight. ci_budget stays on the pending list for the
+8-core figure. The cuts left are small: the ripple bench's six conversions
+as three runs of two, and the block benches' steps.
+
 
 ## Whole-sensor benches
 
@@ -407,8 +453,9 @@ for 5 uA more load). rail_load.cir reads about 1 uA under that at fast_hot,
 which leaves 0.5 mV (0.3 LSB) at 640 ns, what the 2 us wait left before. The
 transfer bench therefore takes the default 640 ns again. At slow_cold the rail
 still dips 8 mV for about 50 ns as the rings start, which is over long before
-ready. The view check, whose two runs share the rail, starts its conversion
-200 ns after en. The operating-point sweep runs every temperature in one
+ready. The view check, whose two runs share the rail, and the supply bench, whose
+runs start alike (CI over its budget, above), start their conversions 200 ns after
+en. The operating-point sweep runs every temperature in one
 process and keeps the preload at zero, which moves the rail by under 1 mV.
 
 ### Operating point lost in the supply bench at fast_hot
@@ -484,16 +531,17 @@ LSB of noise on r2 moves the curve word by about 6 (25 ppm/C).
 ### The one-point trim misses its stretch limit at the outer corners
 
 The one-point trim reads the code at 25 C and keeps tt's gain and curvature
-words (trim/nominal.tcl). The transfer bench's runs before CI read 17 C of
-error at slow_cold and 13 to 14 C at fast_hot against the stretch limit of 3 C
-(signoff sim, working tree of commits d7f96ed and 51c39d6). The count's slope
-moves with the MOS corner, 1.08 LSB/C at slow_cold and 1.53 at fast_hot
-against 1.30 at tt between 25 and 100 C, so a fixed gain word is 17 to 20 %
-off, which over 100 C from the trim point is the error seen. The row is a
-stretch row, which gates nothing, and signoff prints it as missed. The code
-at 25 C tells the corner (410, 546 and 705 at slow_cold, tt and fast_hot), so
-a gain word predicted from it, fitted as the curvature line is, is the way to
-meet the row. It is not built and no attempt is recorded yet.
+words (trim/nominal.tcl). In the CI run of commit e8d7539 it left 2 C at tt,
+18 C at slow_cold and 15 C at fast_hot against the stretch limit of 3 C. The
+count's slope between 25 and 100 C moves with the MOS corner, 1.09 LSB/C at
+slow_cold and 1.56 at fast_hot against 1.32 at tt, so a fixed gain word is
+17 to 18 % off, which over 100 C from the trim point is the error seen. The
+seven- and nine-stage rings left 17 and 13 to 14 C in the same way (commits
+d7f96ed and 51c39d6). The row is a stretch row, which gates nothing, and
+signoff prints it as missed. The code at 25 C tells the corner (416, 555 and
+721.5 at slow_cold, tt and fast_hot), so a gain word predicted from it,
+fitted as the curvature line is, is the way to meet the row. It is not built
+and no attempt is recorded yet.
 
 ## LDO
 
