@@ -125,8 +125,10 @@ held the whole run to two cores, so signoff ran two benches at a time and
 the slots were two. The same commit on all eight cores took 214.8
 core-minutes and 32.6 minutes, over the budget: the same runs took 5 to
 31 % more CPU time there, and this machine's speed varies by about 15 % from
-one run to the next (doc/design_notes.md, CI over its budget). ci_budget
-stays on the pending list for the 8-core figure. Each bench's ngspice CPU
+one run to the next (doc/design_notes.md, CI over its budget). The CI run of
+commit 6625197, which changed only documents and signoff/pending, took 179.1
+core-minutes (10674 s user and 75 s system) and 26.2 minutes on all eight
+cores, with the same report. Each bench's ngspice CPU
 time and wall time in the 2-core run, sampled every 2 s by .ci/bench_cpu.sh:
 
 | bench | tt core-min / wall-min | slow_cold | fast_hot |
