@@ -3,9 +3,8 @@
 # usage: [TSENSE_SLOTS=N] slot.sh DIR COMMAND [ARG...]
 #
 # Every whole-sensor ngspice process of every bench takes a slot, so that all
-# benches together never run more of them than there are cores. In the CI run
-# of commit 0e2e19f, with about 35 processes on 8 cores, each took about a
-# third more CPU time for the same points than four side by side.
+# benches together never run more of them than there are cores. Without it,
+# signoff's eight benches at a time started about 35 processes on 8 cores.
 
 if [ $# -lt 2 ]; then
     echo "slot.sh: usage: slot.sh DIR COMMAND [ARG...]" >&2
