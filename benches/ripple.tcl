@@ -3,6 +3,7 @@
 set here [file dirname [file normalize [info script]]]
 source [file join $here sensor.tcl]
 source [file join $here measure.tcl]
+source [file join $here noise.tcl]
 
 # Every run starts alike and differs only in the ripple's phase, so the
 # spread holds no part of the rail's settling after the rings start.
@@ -14,7 +15,13 @@ foreach phase $phases {
     lappend jobs $phase [sensor::prepare ripple_$phase -temp 25 -ripple 0.05 -ripple_phase $phase -clock_ns $clock]
 }
 
+# Ring jitter, which no transient holds, beside the conversions
+set noise_folder [noise::prepare [sensor::setting]]
+sensor::spiceinit $noise_folder
+set noise_run [sensor::start $noise_folder 0 [file join $here ring_noise.cir]]
+
 set logs [sensor::run_all $jobs]
+set noise [noise::estimate [sensor::finish $noise_run $noise_folder]]
 set conversions {}
 set rail 0.0
 foreach phase $phases {
@@ -28,3 +35,8 @@ foreach phase $phases conversion $conversions {
 }
 puts "spread_lsb = [measure::spread $conversions]"
 puts "rail_ripple_mv = [format %.3f $rail]"
+
+# An estimate from .noise (benches/noise.tcl), not a simulated spread
+dict for {name value} $noise {
+    puts "$name = [format %.4g $value]"
+}

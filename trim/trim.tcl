@@ -2,7 +2,20 @@ source [file join [file dirname [info script]] correct.tcl]
 source [file join [file dirname [info script]] nominal.tcl]
 
 namespace eval tsense {
-    namespace export trim1 trim2
+    namespace export trim1 trim2 margins
+
+    # Ranges of the words that the procedures write
+    variable word_range [dict create gain {1 2047} offset {0 16383} curve {-512 511}]
+}
+
+proc tsense::check_range {caller word value what} {
+    variable word_range
+    lassign [dict get $word_range $word] low high
+    if {$value < $low || $value > $high} {
+        return -code error -errorcode [list TSENSE RANGE trim_$word] \
+            "$caller: $word word $value$what is outside $low to $high"
+    }
+    return $value
 }
 
 # READINGS AND WORDS
@@ -30,11 +43,7 @@ proc tsense::divide_rounded {numerator denominator} {
 
 proc tsense::offset_word {caller quarters_25 gain} {
     set offset [divide_rounded [expr {$quarters_25 * $gain - 25 * 4096}] $gain]
-    if {$offset < 0 || $offset > 16383} {
-        return -code error -errorcode {TSENSE RANGE trim_offset} \
-            "$caller: offset word $offset is outside 0 to 16383"
-    }
-    return $offset
+    return [check_range $caller offset $offset ""]
 }
 
 # The curvature coefficient is a line in q = r2 / r1, fitted over the
@@ -45,11 +54,7 @@ proc tsense::curve_word_of_ratio {caller q} {
     variable q_0
     set c2 [expr {$c2_0 + $k_2 * ($q - $q_0)}]
     set word [expr {round($c2 * 262144.0)}]
-    if {$word < -512 || $word > 511} {
-        return -code error -errorcode {TSENSE RANGE trim_curve} \
-            "$caller: curve word $word for q = [format %.6f $q] is outside -512 to 511"
-    }
-    return $word
+    return [check_range $caller curve $word " for q = [format %.6f $q]"]
 }
 
 # TWO-POINT TRIM
@@ -64,10 +69,7 @@ proc tsense::trim2 {r1 r2} {
     }
 
     set gain [divide_rounded [expr {4 * 1024 * 75}] $span]
-    if {$gain < 1 || $gain > 2047} {
-        return -code error -errorcode {TSENSE RANGE trim_gain} \
-            "trim2: gain word $gain for a span of [expr {$span / 4.0}] LSB is outside 1 to 2047"
-    }
+    check_range trim2 gain $gain " for a span of [expr {$span / 4.0}] LSB"
 
     set offset [offset_word trim2 $quarters_25 $gain]
     set curve [curve_word_of_ratio trim2 [expr {double($quarters_100) / $quarters_25}]]
@@ -96,4 +98,24 @@ proc tsense::trim1 {r1 args} {
     set gain [integer_in trim1 gain_nominal $gain_nominal 1 2047]
     set curve [integer_in trim1 curve_nominal $curve_nominal -512 511]
     return [dict create gain $gain offset [offset_word trim1 $quarters_25 $gain] curve $curve]
+}
+
+# MARGINS
+# Steps of each word from the nearer end of its range
+
+proc tsense::margins {words} {
+    variable word_range
+    set out [dict create]
+    dict for {word range} $word_range {
+        if {![dict exists $words $word]} {
+            return -code error -errorcode {TSENSE ARGS} "margins: no $word word in \"$words\""
+        }
+        lassign $range low high
+        set value [dict get $words $word]
+        if {![string is entier -strict $value]} {
+            return -code error -errorcode {TSENSE ARGS} "margins: the $word word must be an integer, got \"$value\""
+        }
+        dict set out $word [expr {min($value - $low, $high - $value)}]
+    }
+    return $out
 }

@@ -182,6 +182,35 @@ test trim1-missing "no reading" -body {
     tsense::trim1
 } -returnCodes error -result {wrong # args: should be "tsense::trim1 r1 ?arg ...?"}
 
+# MARGINS OF THE WORDS
+# Each margin is the distance to the nearer end, so the words are placed
+# unequally near both ends of each range.
+
+test margins-near-low "words near the low ends" -body {
+    tsense::margins {gain 3 offset 10 curve -500}
+} -result {gain 2 offset 10 curve 12}
+
+test margins-near-high "words near the high ends" -body {
+    tsense::margins {gain 2040 offset 16380 curve 508}
+} -result {gain 7 offset 3 curve 3}
+
+test margins-of-trim2 "margins of the words that trim2 writes" -body {
+    set words [tsense::trim2 555 630]
+    list [dict get $words gain] [dict get [tsense::margins $words] gain]
+} -result {1024 1023}
+
+test margins-outside "a word outside its range has a negative margin" -body {
+    tsense::margins {gain 2050 offset -4 curve 0}
+} -result {gain -3 offset -4 curve 511}
+
+test margins-missing "a missing word is refused" -body {
+    tsense::margins {gain 700 offset 2000}
+} -returnCodes error -result {margins: no curve word in "gain 700 offset 2000"}
+
+test margins-garbled "a garbled word is refused" -body {
+    tsense::margins {gain 7x0 offset 2000 curve 0}
+} -returnCodes error -result {margins: the gain word must be an integer, got "7x0"}
+
 # The committed words again, for the files that follow in the same interpreter
 source [file join $trim_dir nominal.tcl]
 
