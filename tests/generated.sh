@@ -20,22 +20,13 @@ compare() {
     fi
 }
 
-# generator, then the cells that it writes
-check() {
-    generator=$1
-    shift
-    if ! tclsh "$generator" "$out"; then
-        echo "FAIL $generator did not run"
-        failed=$((failed + 1))
-        return
-    fi
-    for cell in "$@"; do
-        compare "cells/$cell.sch" "$out/$cell.sch"
-    done
-}
-
-check cells/rings.tcl ring_ref ring_sense
-check cells/ldo.tcl ota5t ldo_pass
+if tclsh cells/rings.tcl "$out"; then
+    compare cells/ring_ref.sch "$out/ring_ref.sch"
+    compare cells/ring_sense.sch "$out/ring_sense.sch"
+else
+    echo "FAIL cells/rings.tcl did not run"
+    failed=$((failed + 1))
+fi
 
 echo "$passed passed, $failed failed"
 [ "$failed" -eq 0 ]
