@@ -8,7 +8,7 @@ NETLISTS := $(patsubst cells/%.sch,$(BUILD)/netlist/%.spice,$(CELLS))
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists rtl convert cost nominal accuracy test own-tests signoff clean
+.PHONY: all netlists rtl convert cost nominal accuracy pictures picture-tools test own-tests signoff clean
 
 all: netlists rtl
 
@@ -22,6 +22,35 @@ $(BUILD)/netlist/%.spice: cells/%.sch xschemrc
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt $*"; rm -f $@; exit 1; }
 
 netlists: $(NETLISTS)
+
+# PICTURES
+# A PNG of every leaf schematic for doc/, drawn from xschem's SVG by
+# rsvg-convert, because ImageMagick's own SVG reader drops the wires and the
+# text. The tff and the rings are wide, so they get more pixels. Not run by CI.
+PICTURES := $(patsubst cells/%.sch,$(BUILD)/pictures/%.png,$(CELLS))
+PICTURE_WIDTH := 1600
+$(BUILD)/pictures/tff.png: PICTURE_WIDTH := 2000
+$(BUILD)/pictures/ring_ref.png $(BUILD)/pictures/ring_sense.png: PICTURE_WIDTH := 2400
+
+picture-tools:
+	@command -v rsvg-convert >/dev/null || { apt-get update && \
+	    DEBIAN_FRONTEND=noninteractive apt-get install -y librsvg2-bin; }
+	@command -v convert >/dev/null || { apt-get update && \
+	    DEBIAN_FRONTEND=noninteractive apt-get install -y imagemagick; }
+
+$(BUILD)/pictures/%.png: cells/%.sch xschemrc | picture-tools
+	@mkdir -p $(BUILD)/pictures $(HOME)/.xschem
+	rm -f $(BUILD)/pictures/$*.svg
+	xschem -q -x --rcfile xschemrc --tcl 'set dark_colorscheme 0' \
+	    --svg --plotfile $(BUILD)/pictures/$*.svg $<
+	@test -s $(BUILD)/pictures/$*.svg || { echo "xschem wrote no SVG of $*"; exit 1; }
+	rsvg-convert -w 3200 -b white -o $(BUILD)/pictures/$*.full.png $(BUILD)/pictures/$*.svg
+	convert $(BUILD)/pictures/$*.full.png -trim +repage -resize $(PICTURE_WIDTH)x \
+	    -colors 16 -define png:exclude-chunks=date,time \
+	    -set comment "made by make pictures from cells/$*.sch" PNG8:$@
+
+pictures: $(PICTURES)
+	cp $(PICTURES) doc/
 
 # CONTROL FOR NGSPICE
 $(BUILD)/rtl/tsense_ctrl.vvp: rtl/tsense_ctrl.sv $(wildcard rtl/tsense_ctrl_cosim.sv)

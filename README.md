@@ -213,6 +213,10 @@ failure is on the list in signoff/pending.
   otherwise idle machine.
 - `make nominal` refits the curvature line; `make accuracy` reruns the ring
   pair's integration record (about 32 CPU-minutes, kept out of CI).
+- `make pictures` draws each leaf schematic as a PNG in doc/ (doc/ota5t.png
+  and so on) from xschem's SVG, through build/pictures. It installs Debian's
+  librsvg2-bin and imagemagick when rsvg-convert or convert is missing. CI
+  does not run it.
 - Every whole-sensor ngspice process, from any bench, waits for one of as
   many slots as the process may use cores (benches/slot.sh, lock files in
   build/slots, flock from util-linux), so that benches started together do
@@ -225,11 +229,11 @@ failure is on the list in signoff/pending.
 
 | folder | contents |
 |---|---|
-| cells/ | xschem leaf cells (rings, level shifter, tff, OTA, LDO pass stage) |
+| cells/ | xschem leaf cells (rings, level shifter, tff, OTA, LDO pass stage), the rings typed out by cells/rings.tcl |
 | spice/ | SPICE levels above the leaves (ldo, window, counter, wires, tsense_core) and the logic views of the tff and the counter's output drivers |
 | rtl/ | conversion control in SystemVerilog |
 | benches/ | ngspice decks, the whole-sensor deck and the command benches in Tcl |
 | trim/ | trim and correction procedures, nominal words and the curvature fit |
 | tests/ | the project's own tests and the planted faults |
 | signoff/ | the signoff configuration, the locked limits and the pending list |
-| doc/ | design review table and design notes |
+| doc/ | design review table, design notes and a picture of each leaf schematic |
