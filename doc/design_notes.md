@@ -717,3 +717,51 @@ The record covers the ring pair alone. The counter, whose first stages have
 faster edges than the level shifters that load the rings here, is not part
 of it. The view check (view_check) compares the whole sensor in both views at
 the deck's setting.
+
+## Leaf schematics
+
+### Redrawn with wires, netlists unchanged
+
+Every leaf was a field of devices joined only by net labels, and ota5t and
+ldo_pass were typed out by a script. ota5t, ldo_pass, lvl_shift and tff are
+now drawn by hand with wires, each device with its size and the reason for
+it, and cells/rings.tcl draws every ring stage with wires. Labels are left
+for ports (the tff's supplies, clock and clear included), for the tff's ckb,
+for the rings' wrap-around and to name internal nets. doc/ holds a picture of
+each leaf (`make pictures`).
+
+The redrawing must leave every netlist as it was. We built the six netlists
+at commit b26133b and at commit 26c2857, in a git worktree outside the
+repository, and compared each pair with netgen 1.5.321:
+
+```
+git worktree add --detach /tmp/leaf_base 26c2857
+make -C /tmp/leaf_base netlists
+make netlists
+netgen -batch lvs "/tmp/leaf_base/build/netlist/CELL.spice CELL" \
+    "build/netlist/CELL.spice CELL" \
+    $PDK_ROOT/ihp-sg13g2/libs.tech/netgen/ihp-sg13g2_setup.tcl report
+```
+
+The kit's setup file compares w, l and m, but it deletes ng from the MOS
+devices and b from rppd before comparing. Each pair was therefore run a
+second time with a copy of the setup file that keeps both. With that copy,
+ng=4 on MP or b=0 on RZ, written into a copy of the new ldo_pass netlist,
+gave property errors, and CC returned to VSS gave no match.
+
+| cell | devices | nets | kit setup file | ng and b kept |
+|---|---|---|---|---|
+| ota5t | 10 | 11 | match uniquely, no property errors | match uniquely, no property errors |
+| ldo_pass | 11 | 11 | match uniquely, no property errors | match uniquely, no property errors |
+| lvl_shift | 8 | 9 | match uniquely, no property errors | match uniquely, no property errors |
+| tff | 22 | 13 | match uniquely, no property errors | match uniquely, no property errors |
+| ring_ref | 20 | 9 | match uniquely, no property errors | match uniquely, no property errors |
+| ring_sense | 25 | 19 | match uniquely, no property errors | match uniquely, no property errors |
+
+The .subckt lines and the instance lines are also the same text at both
+commits, in another order in ota5t, ldo_pass and lvl_shift. The planted
+fault now patches the new ldo_pass. On a copy of commit b26133b it moves
+XCC's second node from VRING to VSS and changes nothing else in the six
+netlists. `signoff sim signoff/tsense.toml ldo_loop --corner tt -j 1`
+(schematic, commit b26133b) read phase_margin_deg 58.492 on the good cells,
+as in the CI run of commit e8d7539, and 3.68 with the fault.
