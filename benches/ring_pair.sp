@@ -20,6 +20,17 @@ XLC c_p c_n c_out vdd 0 lvl_shift
 XTW w_out 0 w_q w_qb vdd 0 tff
 XTC c_out 0 c_q c_qb vdd 0 tff
 
+* WIRE ESTIMATES
+* As spice/wires.spice gives the core's taps and shifted nets. The taps' 1 fF
+* is an eighth of a C stage's load, so leaving it out reads both periods about
+* 4 % short.
+CWP w_p 0 1f
+CWN w_n 0 1f
+CCP c_p 0 1f
+CCN c_n 0 1f
+CW w_out 0 10f
+CC c_out 0 10f
+
 .save v(w_p) v(c_p) v(vring) i(VRING)
 
 .control
