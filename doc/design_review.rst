@@ -199,7 +199,7 @@ the plan for corners, mismatch, layout, model and logic.
      - medium
      - An estimate from .noise of one stage of each ring, accumulated over the
        window's edges.
-     - pending (noise estimate of the ripple bench)
+     - ripple bench, noise_estimate_sigma_lsb (0.10 LSB at tt, an estimate)
    * - DR21
      - The planned CI needs about 260 core-minutes, 130 minutes on a 2-core
        machine.

@@ -186,7 +186,7 @@ The curvature word is a fixed line in q = r2 / r1, whose constants
 trim/fit_nominal.tcl fits over ring-pair runs at tt, ss and ff with both sets
 of passives, sf and fs (`make nominal`, trim/nominal.tcl). The one-point trim
 (`tsense::trim1`) reads 25 C only and keeps tt's gain and curvature words
-(766 and -173), which leaves the process's spread of the slope; see the
+(778 and -168), which leaves the process's spread of the slope; see the
 stretch row above.
 
 ## Setting up and running

@@ -117,6 +117,30 @@ slow_cold (CI run of commit 2bb2a4d). The MIM is the only change to the
 bench's circuit, so its slower edges are the likely cause, which no run has
 shown.
 
+### Ring jitter, an estimate from .noise
+
+Devices are silent in a transient, so no conversion run holds ring jitter.
+The ripple bench estimates it (benches/noise.tcl, benches/ring_noise.cir).
+A copy of each ring cell has the gates of the stage after the OUTN tap moved
+to a new port, which opens the loop there while the stage keeps its own load.
+A DC sweep finds the stage's switching point, where .noise integrates the
+stage's output noise from 1 MHz, about one over the window, to 1 THz. A
+transient of the closed rings, with their shifters and wire estimates on a
+stiff rail at VREF, gives the periods and the slew over 40 mV about the
+switching point at the tap, which carries the same load as the open stage.
+Each edge's timing error is the noise over the slew, and the ten edges of a
+five-stage ring's period are taken as independent, so the window (1280 W
+edges) and C's phase over the window add in quadrature. Both edges of C count,
+so an LSB is half T_C.
+
+In the ripple bench at tt (`signoff sim signoff/tsense.toml ripple --corner
+tt`, schematic, commit 7585f93), the open stages read 3.9 mV
+(W) and 3.8 mV (C) of output noise, 3.16 ps and 1.50 ps an edge, and the
+estimate is 0.10 LSB (sigma) for a conversion, against the ripple row's limit
+of 2 LSB. It is pessimistic: the open stage sits at its full gain at the
+switching point, where a ring's node passes quickly. It leaves out the rail's
+own noise and noise below 1 MHz, which moves consecutive conversions alike.
+
 ## Level shifter and counting
 
 ### The level shifter lost every edge at slow_cold
@@ -163,6 +187,29 @@ until CLOSED, and the counter draws about 12 uA at 440 MHz.
 - The whole-sensor bench reported done on the clock edge after done, so a run
   ended as done rose had no report of it. The report is now made as done
   rises.
+
+### The ring pair ran without its wire estimates
+
+ring_pair.sp loaded the taps with the shifters and the shifters with a tff,
+but left out the estimated wire loads of spice/wires.spice (1 fF on each tap,
+10 fF on each shifted net) that the whole-sensor deck carries. A tap's 1 fF is
+about an eighth of a C stage's load, so both periods read about 4 % short: the
+ring noise deck, built the same way, gave T_W 5.74 ns and T_C 2.63 ns at tt
+and 25 C against 5.99 and 2.76 ns with the wires, and the ring pair counted
+558.3 where the whole sensor reads 555. The bench now carries the same wire
+estimates. At tt (signoff sim, one run) it counts 500.25, 555.16, 600.16,
+653.93 and 688.75 at -20, 25, 60, 100 and 125 C, against the transfer's 501,
+555, 600, 654 and 688 in the CI run of commit e8d7539, and the window grows
+from 0.827 to 0.863 us. The curvature line was refitted on the corrected
+bench (Trim, below).
+
+### The mismatch bench measured C past W's span
+
+The first 30-sample run of trim_cover counted 16 periods of C from the first
+C rise after W's third rise, and checked that they end inside W's eight
+periods. Two samples whose C ring ran slow by 4 to 6 % ended 7 ps past it, so
+the check voided their runs. The count is now 14 periods, which leaves about
+11 % of margin at both temperatures.
 
 ### tff sweep state lost between runs
 
@@ -512,22 +559,25 @@ now the third trim word, trim_curve, written by the two-point trim from
 q = r2 / r1 by the line c2 = c2_0 + k_2 (q - q_0). `make nominal` fits the
 line over ring-pair runs at 25 C (schematic, gear, reltol 1e-4) at tt, ss and
 ff with both sets of passives, sf and fs, through trim/corners.toml. For the
-five-stage rings (working tree after commit 3672e4b, MIM side 1.83 um):
+five-stage rings (MIM side 1.83 um) and the ring pair with its wire estimates
+(`make nominal` on commit af154ea):
 
 | corner | q | run's c2 (ppm/C) | line's c2 (ppm/C) | residual (ppm/C) | at -20 C (C) |
 |---|---|---|---|---|---|
-| tt | 1.179514 | -659.31 | -694.51 | +35.20 | 0.190 |
-| ss, wcs | 1.198898 | -939.36 | -917.88 | -21.48 | -0.116 |
-| ss, bcs | 1.198816 | -929.24 | -916.95 | -12.30 | -0.066 |
-| ff, bcs | 1.163369 | -511.99 | -508.46 | -3.53 | -0.019 |
-| ff, wcs | 1.163509 | -525.69 | -510.08 | -15.61 | -0.084 |
-| sf | 1.177776 | -711.74 | -674.48 | -37.26 | -0.201 |
-| fs | 1.184644 | -698.65 | -753.63 | +54.98 | 0.297 |
+| tt | 1.177914 | -642.64 | -677.49 | +34.85 | 0.188 |
+| ss, wcs | 1.196854 | -920.02 | -899.23 | -20.79 | -0.112 |
+| ss, bcs | 1.196790 | -912.06 | -898.48 | -13.58 | -0.073 |
+| ff, bcs | 1.161992 | -496.61 | -491.10 | -5.51 | -0.030 |
+| ff, wcs | 1.162106 | -506.69 | -492.43 | -14.25 | -0.077 |
+| sf | 1.176155 | -691.58 | -656.90 | -34.67 | -0.187 |
+| fs | 1.183028 | -683.41 | -737.37 | +53.96 | 0.291 |
 
-The line (c2_0 = -6.94508e-4 per C, k_2 = -1.15237e-2 per C,
-q_0 = 1.179514) leaves at most 55 ppm/C, 0.30 C at -20 C, at fs. With the
-seven- and nine-stage rings before them it left at most 61 ppm/C, also at fs.
-The nominal words of trim/nominal.tcl are 766 (gain) and -173 (curve). One
+The line (c2_0 = -6.77494e-4 per C, k_2 = -1.17071e-2 per C,
+q_0 = 1.177914) leaves at most 54 ppm/C, 0.29 C at -20 C, at fs. Without the
+wire estimates (commit 3672e4b) it left at most 55 ppm/C, and with the
+seven- and nine-stage rings before them at most 61 ppm/C, also at fs.
+The nominal words of trim/nominal.tcl are 778 (gain) and -168 (curve), where
+the ring pair without its wire estimates gave 766 and -173. One
 LSB of noise on r2 moves the curve word by about 6 (25 ppm/C).
 
 ### The one-point trim misses its stretch limit at the outer corners
@@ -544,6 +594,52 @@ signoff prints it as missed. The code at 25 C tells the corner (416, 555 and
 721.5 at slow_cold, tt and fast_hot), so a gain word predicted from it,
 fitted as the curvature line is, is the way to meet the row. It is not built
 and no attempt is recorded yet.
+
+### Mismatch and trim cover
+
+The trim words must cover the spread that local mismatch gives the untrimmed
+code. benches/trim_cover.sp simulates the LDO, both rings and their shifters
+with the kit's mismatch models, one sample a run, at 25 and 100 C. The LDO's
+dummy load is off from the start. A first transient holds the rail at the
+LDO's own value and measures the rings' mean current over whole periods of
+each ring; the second carries that current as a bench load until the rings
+start at 1 ns, so the rail starts settled (it then drifts by 0.13 to 0.22 mV
+over the measurement). Raw is 256 T_W / T_C from 8 periods of W and 14 of C,
+at the whole-sensor setting (trap, 50 ps cap). With the nominal models the
+bench reads 555.46 and 654.17, against 555 and 654 from the whole sensor at
+tt. benches/trim_cover.tcl rounds each reading to a quarter LSB, as the mean
+of four conversions is, runs the two-point procedure and prints the margin of
+each word, in steps of that word, to the nearer end of its range.
+
+30 samples at tt (`signoff sim signoff/tsense.toml trim_cover --corner tt`,
+schematic, commit 7585f93):
+
+| figure | mean | sigma | range |
+|---|---|---|---|
+| raw at 25 C | 553.75 | 17.2 (3.1 %) | 518.3 to 599.7 |
+| span, 25 to 100 C (LSB) | 99.05 | 2.08 (2.1 %) | 96.1 to 104.1 |
+| T_W at 25 C (ns) | 5.991 | 0.043 (0.7 %) | |
+| T_C at 25 C (ns) | 2.772 | 0.086 (3.1 %) | |
+| rail at 25 C (mV) | 890.9 | 1.6 | |
+| gain word | 775.9 | 16.2 | 737 to 798 |
+| offset word | 2082.9 | 66.7 | 1944 to 2262 |
+| curve word | -180.3 | 10.0 | -202 to -156 |
+
+The worst margins are 736 steps of the gain word, 1944 of the offset word and
+310 of the curve word, so trim_offset_cover, trim_gain_cover and the own row
+trim_curve_cover pass with room to spare. The untrimmed spread is wide: 3
+sigma of raw at 25 C is 52 LSB, about 39 C at tt's 0.76 C per LSB, and 3
+sigma of the span is 6.2 LSB (6.3 %), which is what a one-point trim would
+leave as gain error. Nearly all of it is the counted ring. C is built of
+minimum 0.13 um devices, whose threshold mismatch moves T_C by 3.1 % (sigma)
+against 0.7 % for the stacked 0.35 um devices of W, and the LDO's offset
+(1.6 mV sigma on the rail) adds under 1 LSB. Larger C devices with a smaller
+MIM load would narrow it at the cost of ring current. No row asks for it, and
+the two-point trim removes offset and gain, so the rings stay as they are.
+The error after trim at the outer temperatures under mismatch is not
+simulated, since each sample runs only at the trim points. The curve word
+moves by 10 (sigma), 38 ppm/C or 0.2 C at -20 C, and whether each sample's
+curvature follows it is not known.
 
 ## LDO
 
