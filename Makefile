@@ -8,7 +8,7 @@ NETLISTS := $(patsubst cells/%.sch,$(BUILD)/netlist/%.spice,$(CELLS))
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists rtl convert cost nominal accuracy test own-tests signoff clean
+.PHONY: all netlists rtl convert cost nominal accuracy crossings test own-tests signoff clean
 
 all: netlists rtl
 
@@ -56,6 +56,12 @@ nominal: netlists
 # of CI. The runs land in build/accuracy.
 accuracy: netlists
 	tclsh benches/ring_accuracy.tcl
+
+# CROSSINGS
+# Each block's shortest bench at the crossing corners of benches/crossings.toml,
+# about 75 CPU-minutes, so kept out of CI. The runs land in build/crossings.
+crossings: netlists
+	tclsh benches/crossings.tcl
 
 # TESTS
 own-tests: netlists rtl

@@ -41,7 +41,18 @@ if {![regexp -line {^\.param .*\mslots=(\d+)} [slurp $source] -> slots]} {
 # 1.2 times the corner's own fastest C, which is at 125 C on the ring pair
 # (2.385, 3.720 and 1.584 ns at tt, slow_cold and fast_hot). One C for every
 # corner would test the ss front end at a rate that an ss part never runs.
-set fastest_c {tt 504e6 slow_cold 323e6 fast_hot 758e6}
+# The crossing corners of benches/crossings.toml take theirs from the ring
+# pair at the same process, passives and supply.
+set fastest_c {
+    tt            504e6
+    slow_cold     323e6
+    fast_hot      758e6
+    slow_hot      323e6
+    fast_cold     758e6
+    fast_hot_low  755e6
+    slow_cold_bcs 368e6
+    fast_hot_wcs  667e6
+}
 if {![dict exists $fastest_c $env(SIGNOFF_CORNER)]} {
     fail "no fastest C for the corner $env(SIGNOFF_CORNER)"
 }

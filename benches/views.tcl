@@ -6,10 +6,18 @@ namespace eval views {
     # Slowest clock-to-output and clear-to-output delays of the transistor
     # tff at each corner, over -20 and 125 C, in ps. Measured with the tff
     # loaded as in the counter (next stage's clock and an output NOR).
+    # The crossing corners of benches/crossings.toml were not measured and
+    # take the figures of the sign-off corner with the same process, although
+    # fast_hot_low runs at 1.14 V.
     variable tff_delays {
-        tt        {209 149}
-        slow_cold {305 209}
-        fast_hot  {150 111}
+        tt            {209 149}
+        slow_cold     {305 209}
+        fast_hot      {150 111}
+        slow_hot      {305 209}
+        fast_cold     {150 111}
+        fast_hot_low  {150 111}
+        slow_cold_bcs {305 209}
+        fast_hot_wcs  {150 111}
     }
 }
 
