@@ -59,7 +59,7 @@ accuracy: netlists
 
 # CROSSINGS
 # Each block's shortest bench at the crossing corners of benches/crossings.toml,
-# about 75 CPU-minutes, so kept out of CI. The runs land in build/crossings.
+# about 78 CPU-minutes, so kept out of CI. The runs land in build/crossings.
 crossings: netlists
 	tclsh benches/crossings.tcl
 

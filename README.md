@@ -213,6 +213,9 @@ failure is on the list in signoff/pending.
   otherwise idle machine.
 - `make nominal` refits the curvature line; `make accuracy` reruns the ring
   pair's integration record (about 32 CPU-minutes, kept out of CI).
+- `make crossings` runs each block's shortest bench at the five crossing
+  corners of benches/crossings.toml (about 78 CPU-minutes, kept out of CI)
+  and prints each figure against its row. doc/crossings.md records its run.
 - Every whole-sensor ngspice process, from any bench, waits for one of as
   many slots as the process may use cores (benches/slot.sh, lock files in
   build/slots, flock from util-linux), so that benches started together do

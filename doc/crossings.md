@@ -1,0 +1,204 @@
+# Crossings
+
+The sign-off corners pair slow transistors with cold, low supply and wcs
+passives, and fast transistors with hot, high supply and bcs passives. A part
+can also sit at the crossings of those ranges, so each block's shortest bench
+is run once at five more corners, outside CI, before the corners count as
+closed. Every corner has VREF at 0.89 V and IBIAS at 2 uA, as the sign-off
+corners do.
+
+| corner | process | VDD (V) | temperature (C) | passives |
+|---|---|---|---|---|
+| slow_hot | ss | 1.14 | 125 | wcs |
+| fast_cold | ff | 1.26 | -20 | bcs |
+| fast_hot_low | ff | 1.14 | 125 | bcs |
+| slow_cold_bcs | ss | 1.14 | -20 | bcs |
+| fast_hot_wcs | ff | 1.26 | 125 | wcs |
+
+## The run
+
+Every figure here comes from schematic netlists (`make netlists`, no block is
+drawn yet) and from one run of `make crossings` at commit 87dfe24, with at
+most two ngspice processes at a time on the shared 8-core machine. benches/crossings.toml includes
+signoff/tsense.toml and adds the five corners, so the benches, the simulator
+options (gear, reltol 1e-4) and the rows are those of the sign-off, defined
+once. benches/crossings.tcl runs, for each bench,
+
+```
+signoff sim benches/crossings.toml BENCH \
+    --corner slow_hot,fast_cold,fast_hot_low,slow_cold_bcs,fast_hot_wcs \
+    -j 2 --out build/crossings/BENCH
+```
+
+and then prints every figure that a row judges next to the row's limit.
+counter_parity runs with -j 1, because each of its runs starts two ngspice
+processes.
+
+| bench | blocks |
+|---|---|
+| ring_pair | both rings, their level shifters and the first tff as load |
+| ldo_loop, ldo_start, ldo_psr | LDO (ota5t, ldo_pass), rings as its load |
+| tff_toggle | tff |
+| counter_parity | level shifter, counter front end and ripple stages |
+| window_len | window, with the counter and wires as its load |
+
+A few points on what the benches cover:
+
+- ring_pair sweeps -20, 25, 60, 100 and 125 C, and ldo_loop and ldo_psr -20
+  and 125 C, within each run, whatever the corner's temperature. For these
+  three benches slow_hot repeats slow_cold and fast_cold repeats fast_hot, and
+  their figures equal those of the CI run of commit e8d7539 (README). Their new
+  cases are the low supply at ff and the opposite passives.
+- window_len is in no sign-off configuration. benches/crossings.toml holds it
+  to two rows of its own, which are not the specification's: window_periods
+  (exactly 128 W periods from OPEN to CLOSED) and window_stop (STOP rises
+  with CLOSED and holds until CLR). Its W comes from a source at 4.4 and 8 ns,
+  which spans W at every corner (4.49 to 7.66 ns on the ring pair).
+- counter_parity sweeps the closing edge at 1.2 times the corner's fastest C,
+  and its logic view of the tff takes the corner's delays. Commit 87dfe24 gave
+  both tables the crossing corners (benches/counter_parity.tcl,
+  benches/views.tcl). The rates come from the ring pair at 125 C at the same
+  process, passives and supply: 323, 758, 755, 368 and 667 MHz in the order of
+  the table above. The last three were taken from ring_pair runs of
+  `signoff sim` before the commit, which `make crossings` repeated figure for
+  figure. The delays are those of the sign-off corner with the same process.
+  The tff has not been measured at ff and 1.14 V, so at fast_hot_low the logic
+  view takes fast_hot's 150 and 111 ps. Only counter_views_equal uses it.
+
+## Results
+
+Every row was met where its bench finished. ldo_start stopped at slow_hot and
+fast_hot_wcs, so two of its rows have no figure at those corners (below).
+
+### Rings and level shifters
+
+| row | limit | slow_hot | fast_cold | fast_hot_low | slow_cold_bcs | fast_hot_wcs |
+|---|---|---|---|---|---|---|
+| ring_window (us) | at most 1.6 | 0.980 | 0.706 | 0.706 | 0.980 | 0.706 |
+| ring_slope (LSB/C) | at least 0.9 | 0.983 | 1.497 | 1.491 | 1.122 | 1.316 |
+| ring_slope_max (LSB/C) | at most 1.9 | 1.184 | 1.666 | 1.659 | 1.348 | 1.468 |
+| N at -20 / 125 C | | 370.6 / 526.9 | 662.8 / 891.1 | 659.8 / 887.2 | 422.6 / 600.9 | 583.0 / 784.0 |
+| T_C at 125 C (ns) | | 3.720 | 1.584 | 1.591 | 3.262 | 1.801 |
+| ring current (uA) | | 15.2 | 29.6 | 29.5 | 15.2 | 29.6 |
+
+The passives move C and leave W alone, since only C carries MIM loads. With
+the bcs MIM at ss, N is 14 % higher than with the wcs MIM and the slope rises
+to 1.12 to 1.35 LSB/C. With the wcs MIM at ff it falls to 1.32 to 1.47 LSB/C.
+The smallest slope of any crossing is slow_hot's 0.983 LSB/C, which is
+slow_cold's. The shifters at 1.14 V lengthen C by 0.4 to 0.5 % at ff.
+
+### LDO
+
+| row | limit | slow_hot | fast_cold | fast_hot_low | slow_cold_bcs | fast_hot_wcs |
+|---|---|---|---|---|---|---|
+| ldo_stability (deg) | at least 45 | 54.8 | 59.1 | 59.6 | 53.5 | 59.5 |
+| ldo_startup (us) | at most 10 | run stopped | 1.69 | 1.99 | 1.43 | run stopped |
+| ldo_settled_by_ready (us) | at most 4 | run stopped | 2.18 | 2.75 | 2.04 | run stopped |
+| ldo_ripple (mV) | at most 5 | 1.33 | 2.75 | 2.87 | 2.09 | 1.67 |
+| ldo_line_shift (mV) | at most 1.2 | 0.404 | 0.080 | 0.079 | 0.403 | 0.080 |
+| lowest crossover (MHz) | | 0.475 | 0.635 | 0.616 | 0.561 | 0.544 |
+| lowest loop gain at DC (dB) | | 61.0 | 67.0 | 61.1 | 61.0 | 67.0 |
+
+signoff records no value of a row when any run of its bench fails, so the
+report of `make crossings` printed ldo_startup and ldo_settled_by_ready as
+missing at all five corners and failed. The figures of the three runs that
+finished are from their logs (build/crossings/ldo_start/spec/ldo_start). The
+lowest margin, 53.5 deg, is with the rings running at slow_cold_bcs and
+-20 C.
+
+### tff
+
+| row | limit | slow_hot | fast_cold | fast_hot_low | slow_cold_bcs | fast_hot_wcs |
+|---|---|---|---|---|---|---|
+| tff_toggle | at least 1 | 1 | 1 | 1 | 1 | 1 |
+| tff_clear | at least 1 | 1 | 1 | 1 | 1 | 1 |
+| tff_hold | at least 1 | 1 | 1 | 1 | 1 | 1 |
+| tff_speed (MHz) | at least 950 | 2000 | 4000 | 4000 | 2000 | 4000 |
+
+The sweep's steps are 1000, 1400, 2000, 2800 and 4000 MHz, so 4000 MHz is
+its last step.
+
+### Counter
+
+| row | limit | slow_hot | fast_cold | fast_hot_low | slow_cold_bcs | fast_hot_wcs |
+|---|---|---|---|---|---|---|
+| counter_odd_codes | at least 1 | 7 | 9 | 8 | 7 | 9 |
+| counter_even_codes | at least 1 | 9 | 7 | 8 | 9 | 7 |
+| counter_count_exact | at most 0 | 0 | 0 | 0 | 0 | 0 |
+| counter_views_equal | at most 0 | 0 | 0 | 0 | 0 | 0 |
+| C of the sweep (MHz) | | 323 | 758 | 755 | 368 | 667 |
+| counter current (uA) | | 8.1 | 26.5 | 23.9 | 11.0 | 22.6 |
+
+The front end counted exactly at every crossing, at -20 C with fast_hot's
+758 MHz too.
+
+### Window
+
+| row | limit | slow_hot | fast_cold | fast_hot_low | slow_cold_bcs | fast_hot_wcs |
+|---|---|---|---|---|---|---|
+| window_periods | exactly 128 | 128 | 128 | 128 | 128 | 128 |
+| window_stop | at least 1 | 1 | 1 | 1 | 1 | 1 |
+
+From OPEN to CLOSED the window was 128 W periods less 4 to 10 ps at both W
+periods and every corner.
+
+## ldo_start stops at slow_hot and fast_hot_wcs
+
+At slow_hot and fast_hot_wcs ldo_start stopped on its own check that the run
+ends settled, and printed no settle figure. The mean of the rail over 4 to
+4.5 us differed from that over 3.5 to 4 us by 0.36 mV at slow_hot (891.06 to
+891.42 mV) and by 0.55 mV at fast_hot_wcs (889.23 to 889.77 mV), against the
+0.2 mV that the deck allows. ldo_startup and ldo_settled_by_ready are
+therefore not measured at these two corners, which the run counts as a
+failure.
+
+To see where the rail ends, the two run decks of `make crossings` were run
+again by hand with ngspice in copies of their run folders (build/crossings_diag),
+with the transient lengthened from 4.5 to 16 us and the rail's mean taken over
+0.5 us windows, one run each. Neither rail passed 1 mV above its final value,
+which holds within 0.01 mV from 6 us on:
+
+| figure | slow_hot | fast_hot_wcs |
+|---|---|---|
+| final rail (mV), mean over 15.5 to 16 us | 891.55 | 890.04 |
+| rail at 3.5 to 4 us / 4 to 4.5 us, from final (mV) | -0.49 / -0.14 | -0.81 / -0.27 |
+| time constant of the last approach, from the two windows (us) | 0.39 | 0.45 |
+| en to within 1 % of final (us) | 2.46 | 2.53 |
+| en to within 1 mV of final (us) | 3.34 | 3.53 |
+
+Measured against the final value of the long runs, both rows would be met,
+with 0.66 and 0.47 us to spare on ldo_settled_by_ready. These are figures of
+a modified deck, not of the bench.
+
+The likely cause is the loop's bandwidth at 125 C with the wcs passives.
+ldo_start runs at the corner's own temperature, and these two are the only
+corners of either set that put it at 125 C with the wcs passives. ldo_loop,
+which runs -20 and 125 C at every corner, has its lowest crossovers there:
+0.475 MHz at ss and 0.544 MHz at ff, against 0.56 to 0.64 MHz at 125 C with
+the bcs passives and 0.8 to 1.1 MHz at -20 C. A lower crossover slows the
+last approach, here to a time constant of about 0.4 us. The bench was cut
+from 6 to 4.5 us to save CI time (doc/design_notes.md, CI over its budget),
+and at these corners the rail still moves 0.36 and 0.55 mV between the two
+windows that its check compares, against the 0.2 mV allowed. ldo_settled_by_ready keeps about half a microsecond of
+margin at these corners in the long runs, the least of any corner run so
+far (1.25 us at fast_hot_low is the next least).
+
+## Cost
+
+CPU time of the run, user plus system time of each `signoff sim` and all its
+ngspice processes (bash's time), five corners each:
+
+| bench | core-min |
+|---|---|
+| ring_pair | 5.8 |
+| ldo_loop | 2.4 |
+| ldo_start | 8.3 |
+| ldo_psr | 1.5 |
+| tff_toggle | 7.6 |
+| counter_parity | 14.6 |
+| window_len | 37.9 |
+| all | 78.2 |
+
+`make crossings` took 78.2 core-minutes (4682 s user and 11 s system) and
+48.5 minutes of wall time. The two long ldo_start runs came after it, about
+4 and 9 minutes of wall time with one core each.
