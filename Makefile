@@ -88,9 +88,19 @@ accuracy: netlists
 
 # CROSSINGS
 # Each block's shortest bench at the crossing corners of benches/crossings.toml,
-# about 78 CPU-minutes, so kept out of CI. The runs land in build/crossings.
+# about 80 CPU-minutes, so kept out of CI. signoff judges every row there, and
+# each corner's figures are in build/crossings/BENCH/spec/values.csv.
+# counter_parity starts two ngspice processes a run, so it runs one at a time.
+CROSSINGS := slow_hot,fast_cold,fast_hot_low,slow_cold_bcs,fast_hot_wcs
+CROSSING_BENCHES ?= ring_pair ldo_loop ldo_start ldo_psr tff_toggle counter_parity window_len
 crossings: netlists
-	tclsh benches/crossings.tcl
+	@status=0; for bench in $(CROSSING_BENCHES); do \
+	    jobs=2; [ $$bench = counter_parity ] && jobs=1; \
+	    echo "== $$bench"; \
+	    signoff sim benches/crossings.toml $$bench --corner $(CROSSINGS) \
+	        -j $$jobs --out build/crossings/$$bench || status=1; \
+	    cat build/crossings/$$bench/spec/values.csv || status=1; \
+	done; exit $$status
 
 # TESTS
 own-tests: netlists rtl

@@ -42,7 +42,9 @@ if {![regexp -line {^\.param .*\mslots=(\d+)} [slurp $source] -> slots]} {
 # (2.385, 3.720 and 1.584 ns at tt, slow_cold and fast_hot). One C for every
 # corner would test the ss front end at a rate that an ss part never runs.
 # The crossing corners of benches/crossings.toml take theirs from the ring
-# pair at the same process, passives and supply.
+# pair at the same process, passives and supply. These periods are the ring
+# pair's before it carried the taps' wire estimates, which lengthen C by about
+# 4 %, so each rate is about 1.25 times the fastest C.
 set fastest_c {
     tt            504e6
     slow_cold     323e6

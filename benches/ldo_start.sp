@@ -23,20 +23,22 @@ CRING vring 0 30f
 
 .control
 set num_threads=1
-tran 0.1n 4.5u
+tran 0.1n 5.5u
 
 let t_en = -1
 let v_end = -1
 let v_before = -1
 meas tran t_en when v(ldo_en)=vhalf rise=1
-meas tran v_end avg v(vring) from=4u to=4.5u
-meas tran v_before avg v(vring) from=3.5u to=4u
+meas tran v_end avg v(vring) from=5u to=5.5u
+meas tran v_before avg v(vring) from=4.5u to=5u
 if (t_en <= 0 | v_end <= 0 | v_before <= 0)
   echo "ldo_start: enable or rail not measured"
   quit 1
 end
 
-* The run must end settled, or the final value is not final
+* The run must end settled, or the final value is not final. With the
+* passives slow and the die hot, the rail is still 0.4 mV from its final
+* value 4 us after en, within 0.1 mV by 5 us.
 if (abs(v_end - v_before) > 0.2e-3)
   echo "ldo_start: rail still moving at the end of the run"
   quit 1
@@ -73,7 +75,7 @@ let settle_pct = settle[0]
 let settle_mv = settle[1]
 let rail_mv = v_end * 1000
 let gate_min = -1
-meas tran gate_min min v(XLDO.GATE) from=150n to=4.5u
+meas tran gate_min min v(XLDO.GATE) from=150n to=5.5u
 echo "settle_us = $&settle_pct"
 echo "settle_1mv_us = $&settle_mv"
 echo "rail_final_mv = $&rail_mv"
