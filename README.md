@@ -218,8 +218,9 @@ failure is on the list in signoff/pending.
   librsvg2-bin and imagemagick when rsvg-convert or convert is missing. CI
   does not run it.
 - `make crossings` runs each block's shortest bench at the five crossing
-  corners of benches/crossings.toml (about 78 CPU-minutes, kept out of CI)
-  and prints each figure against its row. doc/crossings.md records its run.
+  corners of benches/crossings.toml through `signoff sim` (about 80
+  CPU-minutes, kept out of CI) and prints each row's figure at each corner.
+  doc/crossings.md records its runs.
 - Every whole-sensor ngspice process, from any bench, waits for one of as
   many slots as the process may use cores (benches/slot.sh, lock files in
   build/slots, flock from util-linux), so that benches started together do

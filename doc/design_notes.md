@@ -697,6 +697,16 @@ the load near triode (28.8 dB). Three attempts were recorded:
 The first-cut sizes are kept. With a DC loop gain of 61 dB at slow_cold the
 rail rows are met, so the short OTA gain costs no row.
 
+### The start-up bench ended before the rail settled at 125 C with wcs passives
+
+At the crossings slow_hot and fast_hot_wcs (doc/crossings.md), ldo_start
+stopped on its own check that the rail ends settled: over its last microsecond
+the rail still rose 0.36 and 0.55 mV, against 0.2 mV allowed. The loop's
+crossover is lowest at 125 C with the wcs passives (0.48 and 0.54 MHz), so
+the last approach has a time constant of about 0.4 us, and the run had been
+cut to 4.5 us for CI. The bench now runs to 5.5 us. Both rows are met there,
+ldo_settled_by_ready at 3.33 and 3.52 us against 4.
+
 ### Shorted Miller resistor was a weak planted fault
 
 Shorting the series resistor took the margin only to 44.9 deg at slow_cold
