@@ -210,6 +210,8 @@ the plan for corners, mismatch, layout, model and logic.
        whole-sensor processes and a 200 ns settle in the supply bench. The
        CI run of commit e8d7539 on two cores took 186.6 core-minutes and
        95.6 minutes; on eight cores it took 214.8 core-minutes, and the
-       documents-only commit 6625197 took 179.1. Met.
+       documents-only commit 6625197 took 179.1. With the mismatch run
+       and the noise estimate, commit 4a630c9 took 174.9 on eight cores.
+       Met.
      - README (core-minutes of every bench from a named CI run);
        doc/design_notes.md (CI over its budget)

@@ -28,32 +28,32 @@ The control corrects the code from the offset, gain and curvature trim words.
 ## Results
 
 Every figure in this section comes from schematic netlists (no block is drawn
-yet) and from the CI run of commit e8d7539: .ci/run on a clean clone, pinned
-by taskset to two of the machine's eight cores, empty HOME, `signoff run
-signoff/tsense.toml` inside it. A run of the same commit on all eight cores
-gave the same report, figure for figure. The row tables are
-signoff's own report of that run (build/signoff/tsense/spec/table.md and
-values.csv). The run ended SIGNOFF OPEN: 26 of 35 rows passed, and the 9 that
-failed are all on the pending list (supply_current and eight rows of parts not
-built yet); the planted fault was caught. The whole-sensor benches ran in the
-logic view of the counting chain.
+yet) and from the CI run of commit 4a630c9: .ci/run on a clean clone on all
+eight cores of the machine, empty HOME, `signoff run signoff/tsense.toml`
+inside it. The row tables are signoff's own report of that run
+(build/signoff/tsense/spec/table.md and values.csv). The run ended SIGNOFF
+OPEN: 31 of 38 rows passed, and the 7 that failed are all on the pending list
+(supply_current and six rows of parts not built yet); the planted fault was
+caught. The whole-sensor benches ran in the logic view of the counting chain.
 
 | row | limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
 | conversion_time (us) | at most 2.0 | 1.08 | 1.24 | 0.96 |
-| resolution_coarse (C/LSB) | at most 1.2 | 0.833 | 1.000 | 0.687 |
-| resolution_fine (C/LSB) | at least 0.5 | 0.735 | 0.877 | 0.617 |
-| trim2_error (C) | at most 2.5 | 1 | 1 | 1 |
-| trim2_error_stretch (C) | at most 1.5 | 1 | 1 | 1 |
-| trim1_error_stretch (C) | at most 3.0 | 2 | 18, missed | 15, missed |
-| function_corners (LSB) | at least 1 | 34 | 28.5 | 40.5 |
+| resolution_coarse (C/LSB) | at most 1.2 | 0.833 | 1.000 | 0.684 |
+| resolution_fine (C/LSB) | at least 0.5 | 0.735 | 0.877 | 0.610 |
+| trim2_error (C) | at most 2.5 | 1 | 1 | 0 |
+| trim2_error_stretch (C) | at most 1.5 | 1 | 1 | 0 |
+| trim1_error_stretch (C) | at most 3.0 | 1 | 17, missed | 16, missed |
+| function_corners (LSB) | at least 1 | 34 | 28.5 | 41 |
 | supply_shift (C) | at most 3.0 | 0.758 | 0.904 | 0 |
 | ripple_spread (LSB) | at most 2 | 1 | | |
 | function_typical (LSB) | at most 1 | 0 | | |
 | supply_current (uA) | at most 100 | not measured, pending | | |
 | ldo_stability (deg) | at least 45 | 58.5 | 54.8 | 59.1 |
-| ldo_startup (us) | at most 10 | 2.00 | 2.21 | 1.96 |
-| trim_offset_cover, trim_gain_cover, model_agreement, logic and flow rows | | not built, pending | | |
+| ldo_startup (us) | at most 10 | 2.00 | 2.21 | 1.97 |
+| trim_offset_cover (steps of the offset word, worst of 30 samples) | at least 0 | 1946 | | |
+| trim_gain_cover (steps of the gain word, worst of 30 samples) | at least 0 | 739 | | |
+| model_agreement, logic and flow rows | | not built, pending | | |
 
 trim1_error_stretch is a stretch row, which gates nothing: the one-point trim
 keeps tt's gain word, and the count's slope moves by about 20 % with the MOS
@@ -64,38 +64,78 @@ The project's own rows, from the same report:
 
 | row | limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| ring_window (us) | at most 1.6 | 0.827 | 0.980 | 0.706 |
-| ring_slope, ring_slope_max (LSB/C) | 0.9 to 1.9 | 1.236 to 1.416 | 0.983 to 1.184 | 1.497 to 1.666 |
+| ring_window (us) | at most 1.6 | 0.863 | 1.025 | 0.734 |
+| ring_slope, ring_slope_max (LSB/C) | 0.9 to 1.9 | 1.220 to 1.393 | 0.975 to 1.170 | 1.470 to 1.630 |
 | counter_odd_codes / counter_even_codes | at least 1 / 1 | 8 / 8 | 7 / 9 | 9 / 7 |
 | counter_count_exact, counter_views_equal | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
 | tff_toggle, tff_clear, tff_hold | 1 each | 1 each | 1 each | 1 each |
 | tff_speed (MHz) | at least 950 | 2800 | 2000 | 4000 |
-| ldo_settled_by_ready (us) | at most 4 | 2.60 | 2.73 | 2.71 |
+| ldo_settled_by_ready (us) | at most 4 | 2.60 | 2.73 | 2.72 |
 | ldo_ripple (mV) | at most 5 | 1.84 | 1.33 | 2.75 |
 | ldo_line_shift (mV) | at most 1.2 | 0.121 | 0.404 | 0.080 |
 | view_check (LSB) | at most 1 | 0 | 0 | 1 |
 | op_sweep (failed operating points of 60) | 0 | 0 | 0 | 0 |
+| trim_curve_cover (steps of the curve word, worst of 30 samples) | at least 0 | 310 | | |
+| untrimmed_raw_spread (mean -3 / +3 sigma of raw at 25 C, LSB) | 33 to 4095 | 502.2 / 605.4 | | |
+| untrimmed_span_spread (mean -3 / +3 sigma of the 25 to 100 C span, LSB) | 62.5 to 150 | 92.9 / 105.2 | | |
 
 The view check at fast_hot sits on its limit: the conversion wholly on
-transistors read 878 and the logic view 879.
+transistors read 878 and the logic view 879. The ring pair now carries the
+wire estimates of the whole sensor, so its window and slopes differ from
+earlier runs (doc/design_notes.md).
 
 What the whole-sensor benches printed in the same run (their command.log
 under build/signoff/tsense/spec), beside the row figures:
 
 | figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| transfer: raw at -20 / 25 / 60 / 100 / 125 C | 501 / 555 / 600 / 654 / 688 | 371 / 416 / 453 / 497.5 / 526 | 656 / 721.5 / 775 / 838.5 / 879 |
-| transfer: trim words gain / offset / curve | 776 / 2088 / -179 | 942 / 1555 / -232 | 656 / 2730 / -130 |
+| transfer: raw at -20 / 25 / 60 / 100 / 125 C | 501 / 555 / 600 / 654 / 688 | 371 / 416 / 453 / 497.5 / 526 | 656 / 721.75 / 775 / 838 / 879 |
+| transfer: trim words gain / offset / curve | 776 / 2088 / -179 | 942 / 1555 / -233 | 661 / 2732 / -126 |
 | supply: raw at 1.14 / 1.20 / 1.26 V, 25 C | 556 / 555 / 555 | 416 / 415 / 415 | 721 / 721 / 721 |
 | view_check: raw on transistors / logic view | 555 / 555 | 371 / 371 | 878 / 879 |
 | op_sweep: worst rail error (mV) | 0.64 | 0.72 | 0.62 |
-| counter_parity: counter current at 1.2 times the fastest C (uA) | 13.8 | 8.1 | 28.4 |
+| counter_parity: counter current at the sweep's C (uA) | 13.8 | 8.1 | 28.4 |
+
+At fast_hot the transfer read 721.75 and 838 at the trim points, where the
+CI run of commit e8d7539 read 721.5 and 838.5 with the same devices and
+connections (netgen, doc/design_notes.md). The redrawn leaves list their
+devices in another order, which we take to be the cause, since the order of
+the solution can move a reading by a fraction of an LSB. No run of the old
+order at the new commit checked it.
 
 At tt the ripple bench read 556, 555, 555, 556, 556 and 556 at its six
 phases, with up to 5.97 mV peak to peak on the rail over a conversion. The
 sequence bench raised done 890 ns into each 2 us slot with raw 555 twice, and
 its conversion wholly on transistors read 555 with 54.9 uA of VDD plus IBIAS
 current (idd_core_ua, without the control).
+
+### Mismatch and noise
+
+trim_cover simulates the LDO, both rings and their shifters with the kit's
+mismatch models, 30 fixed-seed samples at tt, each at 25 and 100 C from a
+settled rail, and turns each pair of readings into trim words by the
+product's two-point procedure. In the run above the worst sample left 1946
+steps of the offset word, 739 of the gain word and 310 of the curve word to
+the ends of their ranges. The untrimmed spread is wide and almost all from
+the counted ring's minimum devices: 3 sigma of raw at 25 C is 51.6 LSB
+(mean 553.8), about 39 C at 0.76 C per LSB, and 3 sigma of the 25 to 100 C
+span is 6.2 LSB (mean 99.1, 6.2 %). doc/design_notes.md gives the spread of
+each period.
+
+Devices are silent in a transient, so the ripple bench also prints an
+estimate of the conversion's spread from ring jitter, from .noise of one
+stage of each ring at its switching point (benches/noise.tcl). At tt it read
+3.16 ps an edge for W and 1.50 ps for C, and noise_estimate_sigma_lsb =
+0.10 LSB. It is an estimate, not a simulated spread.
+
+### Crossings
+
+Each block's shortest bench ran once outside CI at five corners that cross
+the specification's ranges: ss at 1.14 V and 125 C, ff at 1.26 V and -20 C,
+ff at 1.14 V and 125 C, and each outer corner with the opposite passives
+(`make crossings`). Every row was met at every crossing. The start-up bench
+ended before the rail settled at 125 C with the wcs passives and now runs
+to 5.5 us. doc/crossings.md gives the figures and the runs that made them.
 
 ## Cost of the whole sensor
 
@@ -118,37 +158,37 @@ on this machine. Each run with a settled start is preceded by
 benches/rail_load.cir, 5 to 10 s of one core, which measures the load that
 the rail carries until en.
 
-The CI run of commit e8d7539 on two cores took 186.6 core-minutes (11110 s
-user and 88 s system) and 95.6 minutes of wall time, within the budget of
-200 core-minutes that fits CI's 120 minutes on a 2-core machine. taskset
-held the whole run to two cores, so signoff ran two benches at a time and
-the slots were two. The same commit on all eight cores took 214.8
-core-minutes and 32.6 minutes, over the budget: the same runs took 5 to
-31 % more CPU time there, and this machine's speed varies by about 15 % from
-one run to the next (doc/design_notes.md, CI over its budget). The CI run of
-commit 6625197, which changed only documents and signoff/pending, took 179.1
-core-minutes (10674 s user and 75 s system) and 26.2 minutes on all eight
-cores, with the same report. Each bench's ngspice CPU
-time and wall time in the 2-core run, sampled every 2 s by .ci/bench_cpu.sh:
+The CI run of commit 4a630c9 took 174.9 core-minutes (10419 s user and 76 s
+system) and 25.6 minutes of wall time on all eight cores, within the budget
+of 200 core-minutes that fits CI's 120 minutes on a 2-core machine. Earlier
+runs, before trim_cover, the noise estimate and the longer ldo_start, took 186.6
+core-minutes on two cores (commit e8d7539, pinned by taskset) and between
+172.4 and 214.8 on eight, since this machine's speed varies by about 15 %
+from one run to the next (doc/design_notes.md, CI over its budget). Each
+bench's ngspice CPU time and wall time in the run of commit 4a630c9,
+sampled every 2 s by .ci/bench_cpu.sh, so that a run of a few seconds reads
+up to 2 s short:
 
 | bench | tt core-min / wall-min | slow_cold | fast_hot |
 |---|---|---|---|
-| transfer (5 processes) | 23.7 / 24.6 | 23.2 / 15.6 | 25.3 / 17.4 |
-| supply (4 processes) | 7.4 / 7.5 | 7.9 / 4.5 | 7.8 / 8.2 |
-| view_check (2 processes, one on transistors) | 7.8 / 6.4 | 7.6 / 7.7 | 9.3 / 8.4 |
-| ripple (6 processes) | 14.6 / 9.5 | | |
-| sequence (2 processes, one on transistors) | 17.9 / 20.3 | | |
-| counter_parity (2 processes) | 3.4 / 2.7 | 4.0 / 3.1 | 2.5 / 2.0 |
-| ldo_start | 1.9 / 1.8 | 1.0 / 1.0 | 2.3 / 2.4 |
-| tff_toggle | 1.7 / 1.7 | 1.5 / 1.5 | 1.6 / 1.6 |
-| ring_pair | 1.1 / 1.1 | 1.2 / 1.2 | 1.3 / 1.3 |
-| op_sweep | 1.0 / 0.9 | 1.7 / 1.6 | 1.1 / 1.1 |
-| ldo_loop | 0.5 / 0.5 | 0.5 / 0.4 | 0.5 / 0.5 |
-| ldo_psr | 0.3 / 0.3 | 0.3 / 0.3 | 0.3 / 0.3 |
+| transfer (5 processes) | 21.2 / 17.4 | 20.3 / 13.4 | 22.1 / 11.5 |
+| supply (4 processes) | 6.7 / 5.0 | 6.9 / 2.2 | 7.4 / 14.3 |
+| view_check (2 processes, one on transistors) | 8.2 / 7.4 | 7.2 / 7.0 | 8.4 / 8.1 |
+| ripple (6 processes and the noise estimate) | 13.8 / 18.0 | | |
+| sequence (2 processes, one on transistors) | 15.4 / 21.3 | | |
+| trim_cover (30 samples, one process each) | 3.7 / 0.1 each | | |
+| counter_parity (2 processes) | 3.1 / 2.4 | 3.9 / 3.0 | 2.6 / 1.9 |
+| ldo_start | 2.0 / 2.0 | 1.2 / 1.1 | 2.8 / 2.7 |
+| tff_toggle | 1.6 / 1.6 | 1.5 / 1.5 | 1.6 / 1.6 |
+| ring_pair | 1.1 / 1.0 | 1.0 / 1.0 | 1.2 / 1.2 |
+| op_sweep | 1.0 / 1.0 | 1.5 / 1.5 | 1.0 / 1.0 |
+| ldo_loop | 0.5 / 0.4 | 0.4 / 0.4 | 0.4 / 0.4 |
+| ldo_psr | 0.3 / 0.2 | 0.3 / 0.2 | 0.3 / 0.3 |
 | fault ldo_miller_to_vss (ldo_loop) | 0.4 / 0.4 | 0.4 / 0.4 | 0.4 / 0.4 |
 
-All ngspice processes together took 183.4 core-minutes; the rest of the run
+All ngspice processes together took 171.7 core-minutes; the rest of the run
 (Icarus builds, xschem, the project's own tests) took about 3.
+
 ## Ports
 
 | port | direction | description |
@@ -240,4 +280,4 @@ failure is on the list in signoff/pending.
 | trim/ | trim and correction procedures, nominal words and the curvature fit |
 | tests/ | the project's own tests and the planted faults |
 | signoff/ | the signoff configuration, the locked limits and the pending list |
-| doc/ | design review table, design notes and a picture of each leaf schematic |
+| doc/ | design review table, design notes, the crossing record and a picture of each leaf schematic |

@@ -415,6 +415,11 @@ changed only documents and signoff/pending, took 179.1 core-minutes and
 pending list; the spread between the two 8-core runs is the machine's. The cuts left are small: the ripple bench's six conversions
 as three runs of two, and the block benches' steps.
 
+trim_cover (30 samples, about 9 s of one core each), the ripple bench's
+noise run (about 11 s) and ldo_start's longer run (about 1 core-minute in
+all) came after it. The CI run of commit 4a630c9 took 174.9 core-minutes and
+25.6 minutes on eight cores, within the budget, with no cut taken for them.
+
 
 ## Whole-sensor benches
 
