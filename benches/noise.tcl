@@ -134,23 +134,16 @@ proc noise::prepare {setting} {
     return $folder
 }
 
-# Figures of the run's log, and the estimate from them
+# The estimate from the run's log (sensor::figure reads each figure, and the
+# procedures above refuse any that is not positive)
 proc noise::estimate {text} {
-    set out [dict create]
     foreach name {t_w t_c slew_w_rise slew_w_fall slew_c_rise slew_c_fall noise_w noise_c} {
-        if {![regexp "(?n)^$name\\s*=\\s*(\\S+)\\s*\$" $text -> value]
-                || ![string is double -strict $value] || $value <= 0} {
-            error "noise: the ring_noise run printed no positive $name"
-        }
-        dict set out $name $value
+        set $name [sensor::figure $text $name]
     }
-    dict with out {
-        set slew_w [edge_slew $slew_w_rise $slew_w_fall]
-        set slew_c [edge_slew $slew_c_rise $slew_c_fall]
-        set sigma [conversion_sigma $noise_w $slew_w $noise_c $slew_c $t_w $t_c]
-    }
+    set slew_w [edge_slew $slew_w_rise $slew_w_fall]
+    set slew_c [edge_slew $slew_c_rise $slew_c_fall]
     return [dict create \
-        jitter_w_edge_ps [expr {[dict get $out noise_w] / $slew_w * 1e12}] \
-        jitter_c_edge_ps [expr {[dict get $out noise_c] / $slew_c * 1e12}] \
-        noise_estimate_sigma_lsb $sigma]
+        jitter_w_edge_ps [expr {$noise_w / $slew_w * 1e12}] \
+        jitter_c_edge_ps [expr {$noise_c / $slew_c * 1e12}] \
+        noise_estimate_sigma_lsb [conversion_sigma $noise_w $slew_w $noise_c $slew_c $t_w $t_c]]
 }

@@ -2,6 +2,7 @@ package require tcltest
 namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+source [file join $root benches sensor.tcl]
 source [file join $root benches noise.tcl]
 
 # A three-stage ring with its taps after the first stage, one device line
@@ -114,10 +115,14 @@ test estimate-known "the known case from a log" -body {
 
 test estimate-missing "a log without C's noise" -body {
     noise::estimate [string map {"noise_c = 1e-3\n" ""} $log]
-} -returnCodes error -result {noise: the ring_noise run printed no positive noise_c}
+} -returnCodes error -result {sensor: the run printed no noise_c}
 
 test estimate-empty "a figure printed empty" -body {
     noise::estimate [string map {"noise_w = 1e-3" "noise_w = "} $log]
-} -returnCodes error -result {noise: the ring_noise run printed no positive noise_w}
+} -returnCodes error -result {sensor: the run printed no noise_w}
+
+test estimate-negative "a negative slew" -body {
+    noise::estimate [string map {"slew_c_fall = 1e9" "slew_c_fall = -1e9"} $log]
+} -returnCodes error -result {noise::edge_slew: fall must be a positive slew, got "-1e9"}
 
 cleanupTests

@@ -846,10 +846,10 @@ at commit b26133b and at commit 26c2857, in a git worktree outside the
 repository, and compared each pair with netgen 1.5.321:
 
 ```
-git worktree add --detach /tmp/leaf_base 26c2857
-make -C /tmp/leaf_base netlists
+git worktree add --detach ../leaf_base 26c2857
+make -C ../leaf_base netlists
 make netlists
-netgen -batch lvs "/tmp/leaf_base/build/netlist/CELL.spice CELL" \
+netgen -batch lvs "../leaf_base/build/netlist/CELL.spice CELL" \
     "build/netlist/CELL.spice CELL" \
     $PDK_ROOT/ihp-sg13g2/libs.tech/netgen/ihp-sg13g2_setup.tcl report
 ```
