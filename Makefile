@@ -1,6 +1,8 @@
 SHELL := /bin/bash
 export PDK ?= ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
+# KLayout's Python for the rule measurement
+export PYTHON_EXE ?= $(firstword $(wildcard /opt/eda/bin/python3) python3)
 
 BUILD := build
 CELLS := $(filter-out $(wildcard cells/*_test.sch),$(wildcard cells/*.sch))
@@ -8,9 +10,9 @@ NETLISTS := $(patsubst cells/%.sch,$(BUILD)/netlist/%.spice,$(CELLS))
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists rtl convert cost nominal accuracy crossings pictures picture-tools test own-tests signoff clean
+.PHONY: all netlists rtl layout extracted layout-picture convert cost nominal accuracy crossings pictures picture-tools rules test own-tests signoff clean
 
-all: netlists rtl
+all: netlists rtl layout
 
 # NETLISTS
 # xschem writes the top level as a comment, so it is made a .subckt here.
@@ -52,6 +54,41 @@ $(BUILD)/pictures/%.png: cells/%.sch xschemrc | picture-tools
 pictures: $(PICTURES)
 	cp $(PICTURES) doc/
 
+# The pair cell for doc/rings_layout.png; not run by CI
+layout-picture: $(PAIR) | picture-tools
+	@mkdir -p $(BUILD)/pictures
+	klayout -zz -rd gds=$(PAIR) -rd png=$(BUILD)/pictures/rings_layout.full.png \
+	    -r layout/picture.py
+	convert $(BUILD)/pictures/rings_layout.full.png -trim +repage -resize 1200x \
+	    -colors 16 -define png:exclude-chunks=date,time \
+	    -set comment "made by make layout-picture from layout/rings.tcl" PNG8:doc/rings_layout.png
+
+# LAYOUT
+# Magic draws both rings from the kit's device generators, in batch mode,
+# and the pair cell for the picture.
+LAYOUTS := $(BUILD)/layout/ring_ref.gds $(BUILD)/layout/ring_sense.gds
+PAIR := $(BUILD)/layout/rings_pair.gds
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+$(LAYOUTS) $(PAIR) &: layout/rings.tcl
+	@mkdir -p $(BUILD)/layout
+	rm -f $(LAYOUTS) $(PAIR)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/rings.tcl </dev/null > $(BUILD)/layout/magic.log 2>&1 || \
+	    { tail -20 $(BUILD)/layout/magic.log; exit 1; }
+	@grep ': magic drc' $(BUILD)/layout/magic.log
+	@for gds in $(LAYOUTS) $(PAIR); do \
+	    test -s $$gds || { echo "Magic wrote no $$gds"; exit 1; }; \
+	done
+
+layout: $(LAYOUTS) $(PAIR)
+
+# The rings' extracted netlists for runs outside signoff (make convert, cost,
+# accuracy); signoff extracts its own.
+EXTRACTED := $(BUILD)/extracted/ring_ref.spice $(BUILD)/extracted/ring_sense.spice
+$(EXTRACTED) &: $(LAYOUTS) $(NETLISTS) signoff/rings.toml
+	signoff extract signoff/rings.toml ring_ref ring_sense
+
+extracted: $(EXTRACTED)
+
 # CONTROL FOR NGSPICE
 $(BUILD)/rtl/tsense_ctrl.vvp: rtl/tsense_ctrl.sv $(wildcard rtl/tsense_ctrl_cosim.sv)
 	@mkdir -p $(BUILD)/rtl
@@ -63,19 +100,19 @@ rtl: $(BUILD)/rtl/tsense_ctrl.vvp
 # tt and 25 C in the logic view, run in build/convert. VIEW=transistor puts
 # the window and counter wholly on transistors.
 VIEW ?= logic
-convert: netlists rtl
+convert: netlists rtl extracted
 	tclsh benches/convert.tcl $(VIEW)
 
 # COST OF THE WHOLE SENSOR
 # 1 us at tt and slow_cold in each view, four runs side by side, for the
 # README. Run it on an otherwise idle machine.
-cost: netlists rtl
+cost: netlists rtl extracted
 	tclsh benches/cost.tcl
 
 # CURVATURE FIT
 # The ring pair at each process corner and with the passives opposite to the
 # transistors, through a configuration of its own (trim/corners.toml).
-nominal: netlists
+nominal: netlists layout
 	signoff sim trim/corners.toml ring_pair -j 2 \
 	    --corner tt,ss_wcs,ff_bcs,ss_bcs,ff_wcs,sf,fs --out build/curve/runs
 	tclsh trim/fit_nominal.tcl build/curve/runs/spec/ring_pair/*/run.log
@@ -83,7 +120,7 @@ nominal: netlists
 # INTEGRATION ACCURACY OF THE RING PAIR
 # 23 runs of the ring pair, two at a time, about 32 CPU-minutes, so kept out
 # of CI. The runs land in build/accuracy.
-accuracy: netlists
+accuracy: netlists extracted
 	tclsh benches/ring_accuracy.tcl
 
 # CROSSINGS
@@ -93,7 +130,7 @@ accuracy: netlists
 # counter_parity starts two ngspice processes a run, so it runs one at a time.
 CROSSINGS := slow_hot,fast_cold,fast_hot_low,slow_cold_bcs,fast_hot_wcs
 CROSSING_BENCHES ?= ring_pair ldo_loop ldo_start ldo_psr tff_toggle counter_parity window_len
-crossings: netlists
+crossings: netlists layout
 	@status=0; for bench in $(CROSSING_BENCHES); do \
 	    jobs=2; [ $$bench = counter_parity ] && jobs=1; \
 	    echo "== $$bench"; \
@@ -102,17 +139,22 @@ crossings: netlists
 	    cat build/crossings/$$bench/spec/values.csv || status=1; \
 	done; exit $$status
 
+# RULE MEASUREMENT
+# LU.b and the wide-metal spacing on each drawn ring, with KLayout's Python.
+rules: $(LAYOUTS)
+	$(PYTHON_EXE) layout/rules.py $(LAYOUTS)
+
 # TESTS
-own-tests: netlists rtl
+own-tests: netlists rtl extracted
 	bash tests/run_tests.sh
 
-signoff: netlists rtl
+signoff: netlists rtl layout
 	@for config in $(CONFIGS); do \
 	    echo "== signoff run $$config"; \
 	    signoff run $$config || exit 1; \
 	done
 
-test: own-tests signoff
+test: own-tests rules signoff
 	@echo "== open items (signoff/pending)"
 	@cat signoff/pending
 

@@ -42,6 +42,10 @@ report)
                 split(substr(dir, RSTART + 6, RLENGTH - 6), part, "/")
                 bench = part[1] " " part[2]
             }
+            # Benches of the other configurations carry their names
+            config = ""
+            if (match(dir, /\/signoff\/[^\/]+\/spec\//)) config = substr(dir, RSTART + 9, RLENGTH - 15)
+            if (config != "" && config != "tsense") bench = config ": " bench
             if (dir ~ /\/faults?\//) bench = "fault: " bench
             of[pid] = bench
             if (!(bench in first) || $3 < first[bench]) first[bench] = $3

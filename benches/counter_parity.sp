@@ -20,7 +20,8 @@ CRING vring 0 100p
 
 * C FROM A RING-LEVEL SOURCE THROUGH THE SHIFTER
 * Kit inverters on the ring rail give ring-like edges and the one-stage skew
-* between the two taps. The MIM capacitors stand in for a ring stage's load.
+* between the two taps. The 1.83 um MIM capacitors stand in for a drawn
+* stage's load, its 1.54 um MIM and about 2.5 fF of extracted wiring.
 VSRC src 0 PULSE(0 {vref} 1n 60p 60p {0.5*tc-60p} {tc})
 XI1 a src vring 0 sg13g2_inv_1
 XI2 cp a vring 0 sg13g2_inv_1

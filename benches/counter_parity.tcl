@@ -38,13 +38,14 @@ if {![regexp -line {^\.param .*\mslots=(\d+)} [slurp $source] -> slots]} {
 }
 
 # C OF THE SWEEP
-# 1.2 times the corner's own fastest C, which is at 125 C on the ring pair
-# (2.385, 3.720 and 1.584 ns at tt, slow_cold and fast_hot). One C for every
-# corner would test the ss front end at a rate that an ss part never runs.
-# The crossing corners of benches/crossings.toml take theirs from the ring
-# pair at the same process, passives and supply. These periods are the ring
-# pair's before it carried the taps' wire estimates, which lengthen C by about
-# 4 %, so each rate is about 1.25 times the fastest C.
+# Each corner sweeps at a rate above its own fastest C, which is at 125 C on
+# the ring pair. One C for every corner would test the ss front end at a rate
+# that an ss part never runs. The crossing corners of benches/crossings.toml
+# take theirs from the ring pair at the same process, passives and supply.
+# The rates were set at 1.2 times the schematic rings' fastest C (2.385,
+# 3.720 and 1.584 ns at tt, slow_cold and fast_hot). The extracted rings are
+# slower (2.956, 4.521 and 2.006 ns), so each rate is now about 1.5 times the
+# fastest C.
 set fastest_c {
     tt            504e6
     slow_cold     323e6

@@ -3,6 +3,8 @@
 # no conversion run holds this noise.
 
 namespace eval noise {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+
     # The stage that breaks open is the one driven by the OUTN tap
     variable tap OUTN
 }
@@ -110,8 +112,10 @@ proc noise::edge_slew {rise fall} {
 
 # RUN
 # Writes the run folder of benches/ring_noise.cir: the corner's header, the
-# cells, the kit's standard cells for the enable buffer, and the open copies.
+# cells, the kit's standard cells for the enable buffer, the ring wires and
+# the open copies.
 proc noise::prepare {setting} {
+    variable root
     global env
     set folder [file join [dict get $setting dir] noise]
     file mkdir $folder
@@ -127,6 +131,7 @@ proc noise::prepare {setting} {
     puts $file ".include [dict get $setting header]"
     puts $file ".include [dict get $setting netlist]"
     puts $file ".include $stdcells"
+    puts $file ".include [file join $root spice ring_wires.spice]"
     foreach cell {ring_sense ring_ref} {
         puts $file [open_stage $netlist $cell]
     }

@@ -27,7 +27,8 @@ XLDOB vdd_b 0 vref_l ibias_b high high rail_b ldo
 
 * RINGS
 * On an ideal copy of A's rail, with their shifters and the core's tap and
-* rail wires, started at 1 ns.
+* rail wires, started at 1 ns. ring_wires comes with spice/wires.spice in
+* run.spice.
 ERAIL rail_copy 0 rail_a 0 1
 VRAIL rail_copy vring_l 0
 VSHIFT vdd_l 0 {vsup}
@@ -36,12 +37,7 @@ XW en_l w_p w_n vring_l 0 ring_sense
 XC en_l c_p c_n vring_l 0 ring_ref
 XLW w_p w_n w_l vdd_l 0 lvl_shift
 XLC c_p c_n c_l vdd_l 0 lvl_shift
-CWP w_p 0 1f
-CWN w_n 0 1f
-CCP c_p 0 1f
-CCN c_n 0 1f
-CW w_l 0 10f
-CC c_l 0 10f
+XWIRES vring_l w_p w_n c_p c_n w_l c_l 0 ring_wires
 
 .csparam run_temp={run_temp}
 .csparam run_step={run_step}

@@ -177,6 +177,25 @@ proc accuracy::cheapest {results corners tolerance} {
 }
 
 # DECK
+# The run folders are under build/accuracy, so a relative .include of the
+# bench is made absolute, found beside the bench or else from the project's
+# root, as signoff finds it.
+proc accuracy::include_path {line} {
+    variable root
+    variable bench
+    if {![regexp -nocase {^(\s*\.inc\w*\s+)(['"]?)([^'"\s]+)(['"]?\s*)$} $line -> head open name close]
+            || [file pathtype $name] ne "relative"} {
+        return $line
+    }
+    foreach place [list [file dirname $bench] $root] {
+        set path [file join $place $name]
+        if {[file exists $path]} {
+            return "$head$open$path$close"
+        }
+    }
+    error "accuracy: the bench includes $name, which is neither beside it nor under $root"
+}
+
 # The bench's own text with the corner header, the integration setting and
 # the extra prints of points and full-precision periods.
 proc accuracy::deck {text corner method cap_ps reltol {trtol ""}} {
@@ -192,7 +211,7 @@ proc accuracy::deck {text corner method cap_ps reltol {trtol ""}} {
     lassign [dict get $corners $corner] sections vdd temp
     set lines [split [string trimright $text \n] \n]
     set title [lindex $lines 0]
-    set body [lrange $lines 1 end]
+    set body [lmap line [lrange $lines 1 end] {include_path $line}]
 
     foreach line $body {
         if {[regexp -nocase {\m(method|reltol|trtol|maxstep|tmax)\s*=} $line]} {
@@ -253,9 +272,9 @@ proc accuracy::cell_text {} {
     variable cells
     set out ""
     foreach cell $cells {
-        set path [file join $root build netlist $cell.spice]
+        set path [file join $root build [expr {$cell in {ring_ref ring_sense} ? "extracted" : "netlist"}] $cell.spice]
         if {![file exists $path]} {
-            error "accuracy: $path is missing; run make netlists"
+            error "accuracy: $path is missing; run make netlists extracted"
         }
         set file [open $path]
         set text [read $file]

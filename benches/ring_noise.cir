@@ -1,7 +1,8 @@
 ring_noise: output noise of one stage of each ring at its switching point, and the rings' periods and edges
 
-* run.spice holds the corner's header, the cells and their open copies
-* (benches/noise.tcl), written by benches/ripple.tcl into this run folder.
+* run.spice holds the corner's header, the cells, their open copies and the
+* wire estimates (benches/noise.tcl), written by benches/ripple.tcl into this
+* run folder.
 .include run.spice
 
 * SUPPLIES
@@ -20,13 +21,7 @@ XLW w_p w_n w vdd 0 lvl_shift
 XLC c_p c_n c vdd 0 lvl_shift
 
 * WIRE ESTIMATES
-* As spice/wires.spice gives the core's taps and shifted nets
-CWP w_p 0 1f
-CWN w_n 0 1f
-CCP c_p 0 1f
-CCN c_n 0 1f
-CW w 0 10f
-CC c 0 10f
+XWIRES vring w_p w_n c_p c_n w c 0 ring_wires
 
 * OPEN STAGES
 * The stage after the OUTN tap, driven from VINW or VINC

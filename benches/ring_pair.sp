@@ -1,4 +1,5 @@
 ring_pair: ring_sense (W) and ring_ref (C) alone on the ring rail, -20 to 125 C
+.include spice/ring_wires.spice
 
 * SUPPLIES
 VDD vdd 0 {vdd}
@@ -21,15 +22,9 @@ XTW w_out 0 w_q w_qb vdd 0 tff
 XTC c_out 0 c_q c_qb vdd 0 tff
 
 * WIRE ESTIMATES
-* As spice/wires.spice gives the core's taps and shifted nets. The taps' 1 fF
-* is an eighth of a C stage's load, so leaving it out reads both periods about
-* 4 % short.
-CWP w_p 0 1f
-CWN w_n 0 1f
-CCP c_p 0 1f
-CCN c_n 0 1f
-CW w_out 0 10f
-CC c_out 0 10f
+* The taps' 1 fF is an eighth of a C stage's load, so leaving it out reads
+* both periods about 4 % short.
+XWIRES vring w_p w_n c_p c_n w_out c_out 0 ring_wires
 
 .save v(w_p) v(c_p) v(vring) i(VRING)
 
@@ -111,6 +106,13 @@ let smin = vecmin(slope)
 let smax = vecmax(slope)
 echo "slope_min_lsb_per_c = $&smin"
 echo "slope_max_lsb_per_c = $&smax"
+* Coarsest temperature step of one count LSB
+if (smin <= 0)
+  echo "ring_pair: the count does not rise with temperature"
+  quit 1
+end
+let coarse = 1 / smin
+echo "resolution_max_c = $&coarse"
 let wmax = vecmax(win) * 1e6
 let wmin = vecmin(win) * 1e6
 echo "window_max_us = $&wmax"

@@ -29,6 +29,16 @@ namespace eval sensor {
 
 source [file join $sensor::root benches views.tcl]
 
+# The drawn rings as extracted (make extracted), the other leaves as drawn
+# in xschem
+proc sensor::cell_path {cell} {
+    variable root
+    if {$cell in {ring_ref ring_sense}} {
+        return [file join $root build extracted $cell.spice]
+    }
+    return [file join $root build netlist $cell.spice]
+}
+
 # SETTING
 # Under signoff the header and netlist come from the run. Alone (make convert,
 # make cost) the corner's header is written here from the kit, as signoff
@@ -66,10 +76,10 @@ proc sensor::setting {} {
     set netlist [file join $dir cells.spice]
     set file [open $netlist w]
     foreach cell {ring_ref ring_sense lvl_shift tff ota5t ldo_pass} {
-        set path [file join $root build netlist $cell.spice]
+        set path [sensor::cell_path $cell]
         if {![file exists $path]} {
             close $file
-            error "sensor: $path is missing; run make netlists"
+            error "sensor: $path is missing; run make netlists extracted"
         }
         set part [open $path]
         puts $file [read $part]

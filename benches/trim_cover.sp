@@ -1,5 +1,6 @@
-trim_cover: LDO, both rings and their shifters at 25 and 100 C from a settled rail, one mismatch sample
+trim_cover: LDO, both rings and their shifters at -20, 25, 60, 100 and 125 C from a settled rail, one mismatch sample
 .include spice/ldo.spice
+.include spice/ring_wires.spice
 .csparam vhalf={vdd/2}
 
 * SUPPLIES AND BIAS
@@ -26,14 +27,7 @@ XLW w_p w_n w vdd 0 lvl_shift
 XLC c_p c_n c vdd 0 lvl_shift
 
 * WIRE ESTIMATES
-* As spice/wires.spice gives the core's taps, rail and shifted nets
-CWP w_p 0 1f
-CWN w_n 0 1f
-CCP c_p 0 1f
-CCN c_n 0 1f
-CRING rail 0 30f
-CW w 0 10f
-CC c 0 10f
+XWIRES rail w_p w_n c_p c_n w c 0 ring_wires
 
 * SETTLED START
 * The first run holds the rail at the LDO's own value through RHOLD and
@@ -55,7 +49,16 @@ option method=trap reltol=1e-3
 * ring_pair.sp.
 option noopiter gshunt=1e-12
 
-foreach t 25 100
+let temps = vector(5)
+let temps[0] = -20
+let temps[1] = 25
+let temps[2] = 60
+let temps[3] = 100
+let temps[4] = 125
+let k = 0
+foreach name m20 25 60 100 125
+  let temp_k = temps[k]
+  set t = $&temp_k
   option temp=$t
 
   * RAIL WITH THE RINGS STOPPED
@@ -93,8 +96,9 @@ foreach t 25 100
   set current = $&preload
 
   * PERIODS ON THE LDO
-  * 8 periods of W from its third rise, and 14 of C from the first C rise
-  * after it, which end inside W's span at both temperatures.
+  * 8 periods of W from its third rise, and 12 of C from the first C rise
+  * after it. These end inside W's span for any raw above 416 (13 C periods
+  * in 8 of W), 17 % below the typical 501 at -20 C.
   alter RHOLD = 1e12
   alter @IPRE[pwl] = [ 0 $current 1e-9 $current 1.1e-9 0 ]
   tran 50p 95n
@@ -103,12 +107,12 @@ foreach t 25 100
   let w3 = -1
   let w11 = -1
   let c0 = -1
-  let c14 = -1
+  let c12 = -1
   meas tran w3 when v(w_p)=$&half rise=3
   meas tran w11 when v(w_p)=$&half rise=11
   meas tran c0 when v(c_p)=$&half rise=1 td=$&w3
-  meas tran c14 when v(c_p)=$&half rise=15 td=$&w3
-  if (w3 <= 0 | w11 <= w3 | c0 <= w3 | c14 <= c0 | c14 > w11)
+  meas tran c12 when v(c_p)=$&half rise=13 td=$&w3
+  if (w3 <= 0 | w11 <= w3 | c0 <= w3 | c12 <= c0 | c12 > w11)
     echo "trim_cover: periods not measured on the LDO at $t C"
     quit 1
   end
@@ -117,7 +121,7 @@ foreach t 25 100
   meas tran rail_last avg v(rail) from=$&mid to=$&w11
 
   let t_w = (w11 - w3) / 8
-  let t_c = (c14 - c0) / 14
+  let t_c = (c12 - c0) / 12
   let raw = 2 * 128 * t_w / t_c
   let tw_ns = t_w * 1e9
   let tc_ns = t_c * 1e9
@@ -125,13 +129,14 @@ foreach t 25 100
   let hold_mv = $hold * 1e3
   let drift_mv = (rail_last - rail_first) * 1e3
   let preload_ua = $current * 1e6
-  echo "tw_ns_$t = $&tw_ns"
-  echo "tc_ns_$t = $&tc_ns"
-  echo "raw_$t = $&raw"
-  echo "rail_mv_$t = $&rail_mv"
-  echo "hold_mv_$t = $&hold_mv"
-  echo "rail_drift_mv_$t = $&drift_mv"
-  echo "ring_current_ua_$t = $&preload_ua"
+  echo "tw_ns_$name = $&tw_ns"
+  echo "tc_ns_$name = $&tc_ns"
+  echo "raw_$name = $&raw"
+  echo "rail_mv_$name = $&rail_mv"
+  echo "hold_mv_$name = $&hold_mv"
+  echo "rail_drift_mv_$name = $&drift_mv"
+  echo "ring_current_ua_$name = $&preload_ua"
+  let k = k + 1
 end
 .endc
 

@@ -1,6 +1,7 @@
 # Trim words of one mismatch sample from the readings of benches/trim_cover.sp,
-# after each run under signoff. A trim reading is the mean of four raw codes,
-# so each is taken to the nearest quarter LSB, as the counter would average it.
+# after each run under signoff, and the error that they leave at -20, 60 and
+# 125 C. A trim reading is the mean of four raw codes, so each is taken to the
+# nearest quarter LSB, as the counter would average it.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root trim trim.tcl]
@@ -26,14 +27,20 @@ proc figure {text name} {
         fail "the run printed [expr {[llength $found] / 2}] lines '$name = number', one expected"
     }
     set value [lindex $found 1]
-    if {![string is double -strict $value] || $value <= 0} {
-        fail "$name = $value is not a positive number"
+    if {![string is double -strict $value] || !($value > 0 && $value < Inf)} {
+        fail "$name = $value is not a finite positive number"
     }
     return $value
 }
 
+# READINGS
 set raw_25 [figure $text raw_25]
 set raw_100 [figure $text raw_100]
+set checked {m20 -20 60 60 125 125}
+set raws [dict create]
+foreach {name temp} $checked {
+    dict set raws $name [figure $text raw_$name]
+}
 
 # TWO-POINT TRIM
 set r1 [expr {round($raw_25 * 4) / 4.0}]
@@ -43,6 +50,23 @@ if {[catch {tsense::trim2 $r1 $r2} words]} {
 }
 set margins [tsense::margins $words]
 
+# TRIMMED ERROR
+# A single conversion counts floor(raw) or one more, as the phase of C at the
+# opening falls, so each temperature takes the worse of the two codes.
+set errors [dict create]
+foreach {name temp} $checked {
+    set count [expr {entier(floor([dict get $raws $name]))}]
+    set worst 0
+    foreach code [list $count [expr {$count + 1}]] {
+        if {[catch {tsense::correct $code [dict get $words offset] [dict get $words gain] \
+                [dict get $words curve]} reading]} {
+            fail $reading
+        }
+        set worst [expr {max($worst, abs($reading - $temp))}]
+    }
+    dict set errors $name $worst
+}
+
 puts "span_lsb = [format %.4f [expr {$raw_100 - $raw_25}]]"
 puts "r1 = $r1"
 puts "r2 = $r2"
@@ -50,3 +74,7 @@ foreach word {gain offset curve} {
     puts "${word}_word = [dict get $words $word]"
     puts "${word}_margin_lsb = [dict get $margins $word]"
 }
+dict for {name error} $errors {
+    puts "error_c_$name = $error"
+}
+puts "trim_error_c = [tcl::mathfunc::max {*}[dict values $errors]]"

@@ -6,7 +6,9 @@ concrete cases through it. The table keeps each fault that held, with its fix
 and the bench, row or test that covers it. Rows R1 to R3 come from a second
 reading of the plan, each checked against the built circuit or logic where it
 exists. Rows DR12 to DR21 come from a review of the measured first cut and of
-the plan for corners, mismatch, layout, model and logic.
+the plan for corners, mismatch, layout, model and logic. Rows DR22 to DR27 come
+from a review of the design with its corners closed on schematics, and of the
+plan for the drawn rings, the model and the control.
 
 .. list-table::
    :header-rows: 1
@@ -215,3 +217,56 @@ the plan for corners, mismatch, layout, model and logic.
        Met.
      - README (core-minutes of every bench from a named CI run);
        doc/design_notes.md (CI over its budget)
+   * - DR22
+     - The control opens its clock gate on busy, so 64 flops run for the
+       whole window: about 105 uA at 50 MHz beside 54.9 uA of the core,
+       against 100 uA.
+     - high
+     - During the window only the sequencer, the stop synchroniser and the
+       timeout see the clock; raw, linear and temp are clocked in their
+       capture cycles alone. Budget 25 uA at 50 MHz.
+     - Pending (signoff/pending, supply_current): the clocking, the routed
+       netlist and its power report are not built yet.
+   * - DR23
+     - The correction registers temp through two chained multipliers in one
+       20 ns cycle, 15 to 20 ns at the slow corner with a 5 % derate.
+     - medium
+     - No cycle holds more than one product (see DR27).
+     - Pending (signoff/pending, flow_setup): the flow is not built yet.
+   * - DR24
+     - The ring taps' 1 fF and the rail's 30 fF were typed into five decks,
+       so dropping the drawn rings' wire from one file would leave the mismatch
+       run, the curvature fit and the model on other loads than the whole
+       sensor.
+     - medium
+     - One include of the tap and rail estimates that every deck uses
+       (spice/ring_wires.spice). The taps and the rail estimate stay until the
+       shifters are drawn. Inside the rings the wire now comes from their
+       extraction, and trim/nominal.tcl is refitted on the extracted rings.
+     - ring_pair, trim_cover, rail_load, ring_noise and the whole-sensor decks
+       include the one file; signoff/rings.toml and signoff/tsense.toml
+       simulate the extracted rings
+   * - DR25
+     - trim_cover read 25 and 100 C only, so whether each mismatch sample's
+       curvature follows the q line was never simulated.
+     - medium
+     - trim_cover reads -20, 25, 60, 100 and 125 C, trims each sample from its
+       25 and 100 C readings with trim/trim.tcl and corrects the other three
+       with the correction of trim/correct.tcl.
+     - trim_cover row trim_mismatch_error (at most 2.5 C over 30 samples on
+       the extracted rings)
+   * - DR26
+     - With the model, the drawn rings and the flow, CI grows from about 175
+       to about 225 core-minutes, past DR21's 200.
+     - medium
+     - The budget is 260 core-minutes and 45 minutes of wall time on 8 cores;
+       the order of cuts stands.
+     - README (core-minutes of every bench from a named CI run)
+   * - DR27
+     - The control synthesises to 4655 cells and 50,400 um2, nearly all three
+       full-width multipliers.
+     - medium
+     - One multiplier over three cycles, operands cut to what a 1 C output
+       needs; the control within 15,000 um2 of cells.
+     - Pending (signoff/pending, openroad_flow): the shared multiplier and the
+       flow are not built yet.

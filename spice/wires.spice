@@ -1,22 +1,20 @@
 * Estimated wire capacitance of the core's nets before layout, from about
 * 0.2 fF/um of minimum-width Metal2 over the planned distances. A block drops
 * its entries here once it is drawn and extracted.
+
+* RING NETS
+* Found beside this file by ngspice and by signoff alike, so every deck that
+* includes this file has the ring nets too.
+.include ring_wires.spice
+
 .subckt wires VRING W_P W_N C_P C_N W C OPEN CLOSED STOP CLR ARM LDO_EN RING_EN
 + COUNT0 COUNT1 COUNT2 COUNT3 COUNT4 COUNT5 COUNT6 COUNT7 COUNT8 COUNT9 COUNT10 COUNT11 OVF VSS
 
-* RING TAPS TO SHIFTERS
-* The shifters sit beside their rings, about 5 um away.
-CWP W_P VSS 1f
-CWN W_N VSS 1f
-CCP C_P VSS 1f
-CCN C_N VSS 1f
+* RING TAPS, RAIL AND SHIFTED RINGS
+* The shifters are not drawn, so these stay when the rings are extracted.
+XRING VRING W_P W_N C_P C_N W C VSS ring_wires
 
-* RAIL
-CRING VRING VSS 30f
-
-* SHIFTED RINGS TO COUNTING
-CW W VSS 10f
-CC C VSS 10f
+* WINDOW TO COUNTER
 COPEN OPEN VSS 6f
 CCLOSED CLOSED VSS 6f
 

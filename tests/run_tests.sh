@@ -31,8 +31,8 @@ run_suite() {
 }
 
 run_suite tclsh tests/all.tcl
-run_suite sh tests/generated.sh
 run_suite sh tests/logic/run.sh
+run_suite sh tests/layout/run.sh
 
 echo "$passed passed, $failed failed"
 [ "$failed" -eq 0 ] && [ "$passed" -gt 0 ]

@@ -293,6 +293,21 @@ test deck-bench {the bench's own deck keeps its circuit and measures} -body {
         [regexp -all -line {^print t[wc]\[[0-4]\]$} $deck] [regexp -line {cornerCAP.lib cap_bcs$} $deck]
 } -result {1 1 2 1 10 1}
 
+test deck-include {a relative include is taken from the project's root} -body {
+    set deck [accuracy::deck "title\n.include spice/ring_wires.spice\n.control\ntran 20p 170n\n.endc\n" tt trap 30 1e-4]
+    list [regexp -all -line "^\\.include [file join $root spice ring_wires.spice]\$" $deck] \
+        [regexp -all -line {^\.include spice/} $deck]
+} -result {1 0}
+
+test deck-include-absolute {an absolute include is kept as it is} -body {
+    set deck [accuracy::deck "title\n.include /opt/models/x.lib\n.control\ntran 20p 170n\n.endc\n" tt trap 30 1e-4]
+    regexp -all -line {^\.include /opt/models/x\.lib$} $deck
+} -result 1
+
+test deck-include-missing {an include found nowhere fails} -body {
+    accuracy::deck "title\n.include spice/no_such_file.spice\n.control\ntran 20p 170n\n.endc\n" tt trap 30 1e-4
+} -returnCodes error -match glob -result {*includes spice/no_such_file.spice*}
+
 test deck-own-options {a bench that sets its own method fails} -body {
     accuracy::deck "title\n.option method=gear\n.control\ntran 20p 170n\n.endc\n" tt trap 30 1e-4
 } -returnCodes error -match glob -result {*sets its own integration*}

@@ -25,11 +25,21 @@ proc figures {output} {
     return $out
 }
 
+# Run log of five readings, each default replaced by any given
+proc readings {args} {
+    set values [dict merge {m20 497.3 25 555.46 60 600.5 100 654.17 125 689.8} $args]
+    set text ""
+    dict for {name value} $values {
+        append text "raw_$name = $value\n"
+    }
+    return $text
+}
+
 # KNOWN READINGS
 # 555.46 and 654.17 round to 555.5 and 654.25, a span of 395 quarters:
 # gain round(307200 / 395) = 778, offset round(2222 - 102400 / 778) = 2090.
 test known "words and margins of known readings" -body {
-    lassign [post "raw_25 = 555.46\nraw_100 = 654.17\n"] status output
+    lassign [post [readings]] status output
     set got [figures $output]
     list $status [dict get $got r1] [dict get $got r2] [dict get $got span_lsb] \
         [dict get $got gain_word] [dict get $got gain_margin_lsb] \
@@ -37,35 +47,102 @@ test known "words and margins of known readings" -body {
 } -result {0 555.5 654.25 98.7100 778 777 2090 2090}
 
 test known-curve "the curve margin is the curve word's distance to the nearer end" -body {
-    set got [figures [lindex [post "raw_25 = 555.46\nraw_100 = 654.17\n"] 1]]
+    set got [figures [lindex [post [readings]] 1]]
     set curve [dict get $got curve_word]
     expr {[dict get $got curve_margin_lsb] == min($curve + 512, 511 - $curve)}
 } -result 1
 
-test readings-order "the readings are found in either order in the log" -body {
-    set got [figures [lindex [post "raw_100 = 654.17\nnoise\nraw_25 = 555.46\n"] 1]]
-    list [dict get $got r1] [dict get $got r2]
-} -result {555.5 654.25}
+# With q = 2617 / 2222 the curve line of trim/nominal.tcl gives the curve word
+# -174 (a refit of the line moves it). The codes 497 and 498 then
+# correct to -23 and -22, 600 and 601 to 60 and 61, and 689 and 690 both to
+# 125. At 497, linear (1988 - 2090) x 778 = -79356, reading -79356 >> 4 =
+# -4960, curvature (-11360 x -30560) >> 8 = 1356100, curve
+# (-174 x 1356100) >> 14 = -14402, and (-79356 - 14402 + 2048) >> 12 = -23.
+test known-error "trimmed errors of known readings, the worse code of each" -body {
+    lassign [post [readings]] status output
+    set got [figures $output]
+    list $status [dict get $got curve_word] [dict get $got error_c_m20] [dict get $got error_c_60] \
+        [dict get $got error_c_125] [dict get $got trim_error_c]
+} -result {0 -174 3 1 0 3}
+
+# 500 and 501 both correct to -20, 692 and 693 both to 127.
+test worst-last "the worst error at 125 C after smaller ones" -body {
+    set got [figures [lindex [post [readings m20 500.4 125 692.1]] 1]]
+    list [dict get $got error_c_m20] [dict get $got error_c_60] [dict get $got error_c_125] \
+        [dict get $got trim_error_c]
+} -result {0 1 2 2}
+
+test worst-first "the worst error at -20 C before smaller ones" -body {
+    set got [figures [lindex [post [readings 125 689.8 60 600.5 m20 497.3]] 1]]
+    list [dict get $got error_c_m20] [dict get $got error_c_60] [dict get $got error_c_125] \
+        [dict get $got trim_error_c]
+} -result {3 1 0 3}
+
+# From 497.99 the count of floor(raw) is the worse at -20 C (497 reads -23,
+# 498 reads -22), and from 600.01 one more is the worse at 60 C (600 reads 60,
+# 601 reads 61). 498.01 and 599.99 move each pair by one code.
+test worse-code "each temperature takes the worse of floor(raw) and one more" -body {
+    set low [figures [lindex [post [readings m20 497.99 60 600.01]] 1]]
+    set high [figures [lindex [post [readings m20 498.01 60 599.99]] 1]]
+    list [dict get $low error_c_m20] [dict get $low error_c_60] \
+        [dict get $high error_c_m20] [dict get $high error_c_60]
+} -result {3 1 2 1}
+
+test readings-order "the readings are found in any order in the log" -body {
+    set text "raw_125 = 689.8\nraw_100 = 654.17\nnoise\nraw_60 = 600.5\nraw_25 = 555.46\nraw_m20 = 497.3\n"
+    set got [figures [lindex [post $text] 1]]
+    list [dict get $got r1] [dict get $got r2] [dict get $got trim_error_c]
+} -result {555.5 654.25 3}
 
 # BAD LOGS
 test missing "a log without the 100 C reading" -body {
-    post "raw_25 = 555.46\n"
+    post "raw_25 = 555.46\nraw_m20 = 497.3\nraw_60 = 600.5\nraw_125 = 689.8\n"
 } -result {1 {trim_cover: the run printed 0 lines 'raw_100 = number', one expected
 child process exited abnormally}}
 
+test missing-check "a log without the 60 C reading" -body {
+    post "raw_25 = 555.46\nraw_100 = 654.17\nraw_m20 = 497.3\nraw_125 = 689.8\n"
+} -result {1 {trim_cover: the run printed 0 lines 'raw_60 = number', one expected
+child process exited abnormally}}
+
 test garbled "a reading that is not a number" -body {
-    post "raw_25 = 55x\nraw_100 = 654.17\n"
-} -result {1 {trim_cover: raw_25 = 55x is not a positive number
+    post [readings 25 55x]
+} -result {1 {trim_cover: raw_25 = 55x is not a finite positive number
+child process exited abnormally}}
+
+test garbled-check "a -20 C reading that is not a number" -body {
+    post [readings m20 4.97.3]
+} -result {1 {trim_cover: raw_m20 = 4.97.3 is not a finite positive number
+child process exited abnormally}}
+
+test infinite "a reading that is not finite" -body {
+    post [readings 125 Inf]
+} -result {1 {trim_cover: raw_125 = Inf is not a finite positive number
 child process exited abnormally}}
 
 test twice "a reading printed twice" -body {
-    post "raw_25 = 555.46\nraw_25 = 556\nraw_100 = 654.17\n"
+    post "raw_25 = 556\n[readings]"
 } -result {1 {trim_cover: the run printed 2 lines 'raw_25 = number', one expected
 child process exited abnormally}}
 
+test twice-check "a 125 C reading printed twice" -body {
+    post "[readings]raw_125 = 689.8\n"
+} -result {1 {trim_cover: the run printed 2 lines 'raw_125 = number', one expected
+child process exited abnormally}}
+
+test beyond-counter "a reading beyond the correction's codes fails" -body {
+    post [readings 125 9000.2]
+} -result {1 {trim_cover: correct: raw must be an integer from 0 to 8191, got "9000"
+child process exited abnormally}}
+
 test falling "a 100 C reading below the 25 C reading" -body {
-    lindex [post "raw_25 = 654.17\nraw_100 = 555.46\n"] 0
+    lindex [post [readings 25 654.17 100 555.46]] 0
 } -result 1
+
+test no-figures "a failed log prints no figure" -body {
+    lassign [post [readings 60 -600.5]] status output
+    list $status [dict size [figures $output]]
+} -result {1 0}
 
 test no-folder "run outside signoff" -body {
     catch {exec env -u SIGNOFF_DIR tclsh $script 2>@1} output

@@ -27,32 +27,59 @@ The control corrects the code from the offset, gain and curvature trim words.
 
 ## Results
 
-Every figure in this section comes from schematic netlists (no block is drawn
-yet) and from the CI run of commit 4a630c9: .ci/run on a clean clone on all
-eight cores of the machine, empty HOME, `signoff run signoff/tsense.toml`
-inside it. The row tables are signoff's own report of that run
-(build/signoff/tsense/spec/table.md and values.csv). The run ended SIGNOFF
-OPEN: 31 of 38 rows passed, and the 7 that failed are all on the pending list
-(supply_current and six rows of parts not built yet); the planted fault was
-caught. The whole-sensor benches ran in the logic view of the counting chain.
+Every figure in this section comes from the CI run of commit 7272857 unless a
+paragraph names another run: .ci/run on a clean clone on all eight cores of
+the machine, empty HOME, with `signoff run` on signoff/rings.toml and
+signoff/tsense.toml inside it. Both rings are simulated from their drawn
+layouts, extracted by Magic with capacitance only; the LDO, the level
+shifters and the tff are schematic netlists. signoff's own status column
+calls every tsense row "met on the schematic", because the configuration
+also holds undrawn leaves. The row tables are signoff's report of that run
+(build/signoff/tsense/spec/table.md and values.csv).
+
+### Drawn rings
+
+`signoff run signoff/rings.toml` ended SIGNOFF PASS: zero errors in the
+kit's KLayout DRC deck for both cells, LVS matched against the schematics,
+ring_resolution met at every corner on the extracted rings, and the planted
+layout fault (the MIM via stack stopping at Metal4) failed LVS. ring_ref
+takes 185.3 um2 and ring_sense 207.0 um2. doc/rings_layout.png shows both
+(`make layout-picture`).
 
 | row | limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| conversion_time (us) | at most 2.0 | 1.08 | 1.24 | 0.96 |
-| resolution_coarse (C/LSB) | at most 1.2 | 0.833 | 1.000 | 0.684 |
-| resolution_fine (C/LSB) | at least 0.5 | 0.735 | 0.877 | 0.610 |
-| trim2_error (C) | at most 2.5 | 1 | 1 | 0 |
-| trim2_error_stretch (C) | at most 1.5 | 1 | 1 | 0 |
-| trim1_error_stretch (C) | at most 3.0 | 1 | 17, missed | 16, missed |
-| function_corners (LSB) | at least 1 | 34 | 28.5 | 41 |
-| supply_shift (C) | at most 3.0 | 0.758 | 0.904 | 0 |
+| ring_resolution (C/LSB) | at most 1.2 | 0.880 | 1.068 | 0.754 |
+
+layout/rules.py measured, in the same run, LU.b at 1.58 um (ring_ref) and
+2.60 um (ring_sense) against 20 um, and a worst wide-metal spacing margin of
+0.18 and 0.17 um. The extracted wiring slowed the counted ring, and the MIM
+went from 1.83 to 1.54 um to keep the count near its schematic value
+(doc/design_notes.md, Drawn rings).
+
+### Whole sensor
+
+`signoff run signoff/tsense.toml` ended SIGNOFF OPEN: 32 of 39 rows passed,
+and the 7 that failed are all on the pending list (supply_current and six
+rows of parts not built yet); the planted fault was caught. The
+whole-sensor benches ran in the logic view of the counting chain.
+
+| row | limit | tt | slow_cold | fast_hot |
+|---|---|---|---|---|
+| conversion_time (us) | at most 2.0 | 1.20 | 1.40 | 1.04 |
+| resolution_coarse (C/LSB) | at most 1.2 | 0.870 | 1.047 | 0.760 |
+| resolution_fine (C/LSB) | at least 0.5 | 0.794 | 0.901 | 0.699 |
+| trim2_error (C) | at most 2.5 | 1 | 1 | 1 |
+| trim2_error_stretch (C) | at most 1.5 | 1 | 1 | 1 |
+| trim1_error_stretch (C) | at most 3.0 | 1 | 14, missed | 13, missed |
+| function_corners (LSB) | at least 1 | 31.5 | 27.75 | 35.75 |
+| supply_shift (C) | at most 3.0 | 0.824 | 0 | 0.714 |
 | ripple_spread (LSB) | at most 2 | 1 | | |
 | function_typical (LSB) | at most 1 | 0 | | |
 | supply_current (uA) | at most 100 | not measured, pending | | |
-| ldo_stability (deg) | at least 45 | 58.5 | 54.8 | 59.1 |
+| ldo_stability (deg) | at least 45 | 58.5 | 54.8 | 59.0 |
 | ldo_startup (us) | at most 10 | 2.00 | 2.21 | 1.97 |
-| trim_offset_cover (steps of the offset word, worst of 30 samples) | at least 0 | 1946 | | |
-| trim_gain_cover (steps of the gain word, worst of 30 samples) | at least 0 | 739 | | |
+| trim_offset_cover (steps of the offset word, worst of 30 samples) | at least 0 | 1842 | | |
+| trim_gain_cover (steps of the gain word, worst of 30 samples) | at least 0 | 812 | | |
 | model_agreement, logic and flow rows | | not built, pending | | |
 
 trim1_error_stretch is a stretch row, which gates nothing: the one-point trim
@@ -64,130 +91,142 @@ The project's own rows, from the same report:
 
 | row | limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| ring_window (us) | at most 1.6 | 0.863 | 1.025 | 0.734 |
-| ring_slope, ring_slope_max (LSB/C) | 0.9 to 1.9 | 1.220 to 1.393 | 0.975 to 1.170 | 1.470 to 1.630 |
+| ring_window (us) | at most 1.6 | 0.965 | 1.167 | 0.808 |
+| ring_slope, ring_slope_max (LSB/C) | 0.9 to 1.9 | 1.136 to 1.272 | 0.936 to 1.101 | 1.326 to 1.444 |
 | counter_odd_codes / counter_even_codes | at least 1 / 1 | 8 / 8 | 7 / 9 | 9 / 7 |
 | counter_count_exact, counter_views_equal | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
 | tff_toggle, tff_clear, tff_hold | 1 each | 1 each | 1 each | 1 each |
 | tff_speed (MHz) | at least 950 | 2800 | 2000 | 4000 |
-| ldo_settled_by_ready (us) | at most 4 | 2.60 | 2.73 | 2.72 |
+| ldo_settled_by_ready (us) | at most 4 | 2.61 | 2.74 | 2.72 |
 | ldo_ripple (mV) | at most 5 | 1.84 | 1.33 | 2.75 |
-| ldo_line_shift (mV) | at most 1.2 | 0.121 | 0.404 | 0.080 |
-| view_check (LSB) | at most 1 | 0 | 0 | 1 |
+| ldo_line_shift (mV) | at most 1.2 | 0.120 | 0.403 | 0.081 |
+| view_check (LSB) | at most 1 | 0 | 0 | 0 |
 | op_sweep (failed operating points of 60) | 0 | 0 | 0 | 0 |
-| trim_curve_cover (steps of the curve word, worst of 30 samples) | at least 0 | 310 | | |
-| untrimmed_raw_spread (mean -3 / +3 sigma of raw at 25 C, LSB) | 33 to 4095 | 502.2 / 605.4 | | |
-| untrimmed_span_spread (mean -3 / +3 sigma of the 25 to 100 C span, LSB) | 62.5 to 150 | 92.9 / 105.2 | | |
+| trim_curve_cover (steps of the curve word, worst of 30 samples) | at least 0 | 322 | | |
+| trim_mismatch_error (C, worst of 30 samples at -20, 60 and 125 C) | at most 2.5 | 2 | | |
+| untrimmed_raw_spread (mean -3 / +3 sigma of raw at 25 C, LSB) | 33 to 4095 | 475.1 / 588.3 | | |
+| untrimmed_span_spread (mean -3 / +3 sigma of the 25 to 100 C span, LSB) | 62.5 to 150 | 86.4 / 96.4 | | |
 
-The view check at fast_hot sits on its limit: the conversion wholly on
-transistors read 878 and the logic view 879. The ring pair now carries the
-wire estimates of the whole sensor, so its window and slopes differ from
-earlier runs (doc/design_notes.md).
+The counted ring is slower on its extracted netlist, so every count is about
+25 LSB lower than on the schematic rings at tt, and the slope is 7 to 9 %
+lower. The view check, which had read 878 against 879 at fast_hot on the
+schematic rings, read 805 in both views.
 
 What the whole-sensor benches printed in the same run (their command.log
 under build/signoff/tsense/spec), beside the row figures:
 
 | figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| transfer: raw at -20 / 25 / 60 / 100 / 125 C | 501 / 555 / 600 / 654 / 688 | 371 / 416 / 453 / 497.5 / 526 | 656 / 721.75 / 775 / 838 / 879 |
-| transfer: trim words gain / offset / curve | 776 / 2088 / -179 | 942 / 1555 / -233 | 661 / 2732 / -126 |
-| supply: raw at 1.14 / 1.20 / 1.26 V, 25 C | 556 / 555 / 555 | 416 / 415 / 415 | 721 / 721 / 721 |
-| view_check: raw on transistors / logic view | 555 / 555 | 371 / 371 | 878 / 879 |
+| transfer: raw at -20 / 25 / 60 / 100 / 125 C | 479 / 530.75 / 572 / 621.5 / 653 | 369 / 412 / 447 / 489.25 / 517 | 605 / 664.25 / 712 / 769.25 / 805 |
+| transfer: trim words gain / offset / curve | 846 / 2002 / -152 | 994 / 1545 / -206 | 731 / 2517 / -109 |
+| supply: raw at 1.14 / 1.20 / 1.26 V, 25 C | 530 / 531 / 530 | 411 / 411 / 411 | 664 / 664 / 665 |
+| view_check: raw on transistors / logic view | 531 / 531 | 369 / 369 | 805 / 805 |
 | op_sweep: worst rail error (mV) | 0.64 | 0.72 | 0.62 |
 | counter_parity: counter current at the sweep's C (uA) | 13.8 | 8.1 | 28.4 |
 
-At fast_hot the transfer read 721.75 and 838 at the trim points, where the
-CI run of commit e8d7539 read 721.5 and 838.5 with the same devices and
-connections (netgen, doc/design_notes.md). The redrawn leaves list their
-devices in another order, which we take to be the cause, since the order of
-the solution can move a reading by a fraction of an LSB. No run of the old
-order at the new commit checked it.
-
-At tt the ripple bench read 556, 555, 555, 556, 556 and 556 at its six
-phases, with up to 5.97 mV peak to peak on the rail over a conversion. The
-sequence bench raised done 890 ns into each 2 us slot with raw 555 twice, and
-its conversion wholly on transistors read 555 with 54.9 uA of VDD plus IBIAS
+At tt the ripple bench read 531, 530, 530, 530, 531 and 531 at its six
+phases, with up to 6.06 mV peak to peak on the rail over a conversion. The
+sequence bench raised done 990 ns into each 2 us slot with raw 531 twice, and
+its conversion wholly on transistors read 531 with 51.6 uA of VDD plus IBIAS
 current (idd_core_ua, without the control).
 
 ### Mismatch and noise
 
 trim_cover simulates the LDO, both rings and their shifters with the kit's
-mismatch models, 30 fixed-seed samples at tt, each at 25 and 100 C from a
-settled rail, and turns each pair of readings into trim words by the
-product's two-point procedure. In the run above the worst sample left 1946
-steps of the offset word, 739 of the gain word and 310 of the curve word to
-the ends of their ranges. The untrimmed spread is wide and almost all from
-the counted ring's minimum devices: 3 sigma of raw at 25 C is 51.6 LSB
-(mean 553.8), about 39 C at 0.76 C per LSB, and 3 sigma of the 25 to 100 C
-span is 6.2 LSB (mean 99.1, 6.2 %). doc/design_notes.md gives the spread of
-each period.
+mismatch models, 30 fixed-seed samples at tt, each at -20, 25, 60, 100 and
+125 C from a settled rail. Each sample's readings at 25 and 100 C become trim
+words by the product's two-point procedure, and the product's correction with
+those words turns the other three readings into temperatures. A single
+conversion counts floor(raw) or one more, as the phase of C at the opening
+falls, so the worse of the two is judged. In the run above the worst sample
+read 2 C (sample 15 at -20 C, the sample furthest from the mean), and the
+others 1 C. The worst sample left 1842 steps of the offset word, 812 of the
+gain word and 322 of the curve word to the ends of their ranges.
+
+The untrimmed spread is wide and almost all from the counted ring's minimum
+devices. On the extracted rings, 3 sigma of raw at 25 C is 56.6 LSB (mean
+531.7), about 47 C at 0.83 C per LSB, and 3 sigma of the 25 to 100 C span is
+5.0 LSB (mean 91.4, 5.5 %). On the schematic rings (CI run of commit 4a630c9,
+25 and 100 C only) they were 51.6 LSB (mean 553.8) and 6.2 LSB (mean 99.1,
+6.2 %). doc/design_notes.md gives the spread of each period on the
+schematic rings.
 
 Devices are silent in a transient, so the ripple bench also prints an
 estimate of the conversion's spread from ring jitter, from .noise of one
 stage of each ring at its switching point (benches/noise.tcl). At tt it read
-3.16 ps an edge for W and 1.50 ps for C, and noise_estimate_sigma_lsb =
-0.10 LSB. It is an estimate, not a simulated spread.
+3.33 ps an edge for W and 0.52 ps for C, and noise_estimate_sigma_lsb =
+0.075 LSB. It is an estimate, not a simulated spread. On the schematic rings
+(commit 4a630c9) it read 3.16 and 1.50 ps; the change of C's figure on the
+extracted ring was not investigated.
 
 ### Crossings
 
 Each block's shortest bench ran once outside CI at five corners that cross
 the specification's ranges: ss at 1.14 V and 125 C, ff at 1.26 V and -20 C,
 ff at 1.14 V and 125 C, and each outer corner with the opposite passives
-(`make crossings`). Every row was met at every crossing. The start-up bench
-ended before the rail settled at 125 C with the wcs passives and now runs
-to 5.5 us. doc/crossings.md gives the figures and the runs that made them.
+(`make crossings`). Every row was met at every crossing. ring_pair and
+ldo_start, the two that load the rings, ran again on the extracted rings and
+met every row. doc/crossings.md gives the figures and the runs that made
+them.
 
 ## Cost of the whole sensor
 
-The whole-sensor deck holds 183 MOS devices with the counting chain in its
+The whole-sensor deck holds 199 MOS devices with the counting chain in its
 logic view (every tff and the counter's output drivers as XSPICE logic
-between bridges) and 675 with it wholly on transistors (ngspice's expanded
-listing). `make cost`, 1 us of the deck of commit 0e2e19f at trap, 50 ps cap,
-reltol 1e-3 and trtol 20, four runs side by side on the 8-core machine
-otherwise idle, one run each:
+between bridges), 16 of them the rings' layout dummies, which the extraction
+keeps with every terminal on one rail. `make cost`, 1 us of the deck of
+commit 7272857 at trap, 50 ps cap, reltol 1e-3 and trtol 20, four runs side
+by side on the 8-core machine otherwise idle, one run each, against the same
+target's run of commit 0e2e19f on the schematic rings:
 
-| corner | view | accepted points | CPU (s) |
-|---|---|---|---|
-| tt | logic | 21867 | 82.2 |
-| tt | transistor | 21071 | 329.2 |
-| slow_cold | logic | 21252 | 68.0 |
-| slow_cold | transistor | 20854 | 308.0 |
+| corner | view | accepted points | CPU (s) | commit 0e2e19f: points, CPU (s) |
+|---|---|---|---|---|
+| tt | logic | 21624 | 101.5 | 21867, 82.2 |
+| tt | transistor | 20988 | 461.0 | 21071, 329.2 |
+| slow_cold | logic | 21113 | 89.4 | 21252, 68.0 |
+| slow_cold | transistor | 20820 | 439.6 | 20854, 308.0 |
 
-The same deck's runs vary by about 15 % in CPU time from one hour to the next
-on this machine. Each run with a settled start is preceded by
-benches/rail_load.cir, 5 to 10 s of one core, which measures the load that
-the rail carries until en.
+The points per microsecond did not change. The transistor view, whose
+counting chain is unchanged, took about 40 % more CPU time for the same
+points, so most of the rise is this machine's speed on the day: tff_toggle
+alone at tt, which simulates no ring, took 2.27 core-minutes on the idle
+machine after the CI run against 1.6 in the CI run of commit 4a630c9. Each
+run with a settled start is preceded by benches/rail_load.cir, 5 to 10 s of
+one core, which measures the load that the rail carries until en.
 
-The CI run of commit 4a630c9 took 174.9 core-minutes (10419 s user and 76 s
-system) and 25.6 minutes of wall time on all eight cores, within the budget
-of 200 core-minutes that fits CI's 120 minutes on a 2-core machine. Earlier
-runs, before trim_cover, the noise estimate and the longer ldo_start, took 186.6
-core-minutes on two cores (commit e8d7539, pinned by taskset) and between
-172.4 and 214.8 on eight, since this machine's speed varies by about 15 %
-from one run to the next (doc/design_notes.md, CI over its budget). Each
-bench's ngspice CPU time and wall time in the run of commit 4a630c9,
-sampled every 2 s by .ci/bench_cpu.sh, so that a run of a few seconds reads
-up to 2 s short:
+The CI run of commit 7272857 took 286.7 core-minutes (17060 s user and
+141 s system) and 41.5 minutes of wall time on all eight cores, over the
+budget of 260 core-minutes and within the 45 minutes of wall time. On the
+machine speed of commit 4a630c9's run (174.9 core-minutes) it would have been
+about 210, by the ratio of the unchanged benches; that is an estimate, not a
+run. The CI run of commit 1d2f7e1, with the same row figures, took 310.1
+core-minutes and 47.7 minutes of wall time, over both budgets. The budget is
+listed as unmet in signoff/pending (ci_budget). Each
+bench's ngspice CPU time and wall time in the run of commit 7272857, sampled
+every 2 s by .ci/bench_cpu.sh, so that a run of a few seconds reads up to
+2 s short:
 
 | bench | tt core-min / wall-min | slow_cold | fast_hot |
 |---|---|---|---|
-| transfer (5 processes) | 21.2 / 17.4 | 20.3 / 13.4 | 22.1 / 11.5 |
-| supply (4 processes) | 6.7 / 5.0 | 6.9 / 2.2 | 7.4 / 14.3 |
-| view_check (2 processes, one on transistors) | 8.2 / 7.4 | 7.2 / 7.0 | 8.4 / 8.1 |
-| ripple (6 processes and the noise estimate) | 13.8 / 18.0 | | |
-| sequence (2 processes, one on transistors) | 15.4 / 21.3 | | |
-| trim_cover (30 samples, one process each) | 3.7 / 0.1 each | | |
-| counter_parity (2 processes) | 3.1 / 2.4 | 3.9 / 3.0 | 2.6 / 1.9 |
-| ldo_start | 2.0 / 2.0 | 1.2 / 1.1 | 2.8 / 2.7 |
-| tff_toggle | 1.6 / 1.6 | 1.5 / 1.5 | 1.6 / 1.6 |
-| ring_pair | 1.1 / 1.0 | 1.0 / 1.0 | 1.2 / 1.2 |
-| op_sweep | 1.0 / 1.0 | 1.5 / 1.5 | 1.0 / 1.0 |
-| ldo_loop | 0.5 / 0.4 | 0.4 / 0.4 | 0.4 / 0.4 |
-| ldo_psr | 0.3 / 0.2 | 0.3 / 0.2 | 0.3 / 0.3 |
-| fault ldo_miller_to_vss (ldo_loop) | 0.4 / 0.4 | 0.4 / 0.4 | 0.4 / 0.4 |
+| transfer (5 processes) | 34.4 / 28.1 | 34.8 / 25.2 | 34.6 / 23.4 |
+| supply (4 processes) | 10.0 / 3.9 | 9.7 / 3.2 | 10.8 / 6.5 |
+| view_check (2 processes, one on transistors) | 12.5 / 11.1 | 12.9 / 11.3 | 13.1 / 12.0 |
+| ripple (6 processes and the noise estimate) | 22.2 / 27.1 | | |
+| sequence (2 processes, one on transistors) | 22.8 / 36.6 | | |
+| trim_cover (30 samples at five temperatures, one process each) | 16.1 / 0.4 to 0.7 each | | |
+| counter_parity (2 processes) | 4.5 / 3.5 | 5.5 / 4.4 | 3.4 / 2.6 |
+| ldo_start | 2.2 / 2.2 | 1.4 / 1.4 | 3.4 / 3.4 |
+| tff_toggle | 2.0 / 2.0 | 1.8 / 1.8 | 2.1 / 2.1 |
+| ring_pair (tsense.toml) | 1.7 / 1.7 | 1.7 / 1.7 | 2.3 / 2.3 |
+| ring_pair (rings.toml) | 1.5 / 1.5 | 1.5 / 1.5 | 1.5 / 1.5 |
+| op_sweep | 1.7 / 1.7 | 1.4 / 1.4 | 1.8 / 1.8 |
+| ldo_loop | 0.6 / 0.6 | 0.7 / 0.7 | 0.7 / 0.7 |
+| ldo_psr | 0.7 / 0.7 | 0.6 / 0.6 | 0.6 / 0.6 |
+| fault ldo_miller_to_vss (ldo_loop) | 0.8 / 0.8 | 0.6 / 0.6 | 0.7 / 0.7 |
 
-All ngspice processes together took 171.7 core-minutes; the rest of the run
-(Icarus builds, xschem, the project's own tests) took about 3.
+All ngspice processes together took 281.4 core-minutes; the rest of the run
+(Icarus builds, xschem, Magic, KLayout's DRC, the project's own tests) took
+about 5.
 
 ## Ports
 
@@ -226,24 +265,37 @@ The curvature word is a fixed line in q = r2 / r1, whose constants
 trim/fit_nominal.tcl fits over ring-pair runs at tt, ss and ff with both sets
 of passives, sf and fs (`make nominal`, trim/nominal.tcl). The one-point trim
 (`tsense::trim1`) reads 25 C only and keeps tt's gain and curvature words
-(778 and -168), which leaves the process's spread of the slope; see the
+(844 and -145 on the extracted rings), which leaves the process's spread of the slope; see the
 stretch row above.
 
 ## Setting up and running
 
 The project needs these tools on the machine: ngspice with its XSPICE code
-models and the Icarus bridge (ivlng), xschem, Icarus Verilog, Tcl 8.6 with
-tcltest, the IHP SG13G2 PDK under `$PDK_ROOT`, and `signoff`, the sign-off
+models and the Icarus bridge (ivlng), xschem, Icarus Verilog, Magic, KLayout
+with its Python module (`$PYTHON_EXE`, default /opt/eda/bin/python3), Tcl 8.6
+with tcltest, the IHP SG13G2 PDK under `$PDK_ROOT`, and `signoff`, the sign-off
 command that judges every row of the specification. Only a run of `signoff`
 whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 failure is on the list in signoff/pending.
 
-- `make test` is the test command: it builds every netlist and the control,
-  runs the project's own tests (`make own-tests`, bash tests/run_tests.sh),
-  then `signoff run` on each configuration in signoff/, and prints the open
+- `make test` is the test command: it builds every netlist, the control and
+  the layout, runs the project's own tests (`make own-tests`, bash
+  tests/run_tests.sh) and the rule measurement, then `signoff run` on each
+  configuration in signoff/ (rings.toml, tsense.toml), and prints the open
   items. .ci/run installs the Debian packages that it needs, calls
   `make test`, and prints the CPU time of every bench; it passes with an
   empty HOME.
+- `make layout` draws ring_ref and ring_sense with Magic in batch mode
+  (layout/rings.tcl) into build/layout, with the pair cell rings_pair for the
+  picture. `signoff run signoff/rings.toml` signs the two cells off: the kit's
+  KLayout DRC deck, LVS against the schematics, and the ring pair on the
+  extracted netlists. signoff/tsense.toml simulates the same extracted rings.
+  `make extracted` writes their netlists to build/extracted for the runs
+  outside signoff (`make convert`, `make cost`, `make accuracy`).
+- `make rules` measures LU.b and the wide-metal spacing on both drawn rings
+  (layout/rules.py); `make test` runs it.
+- `make layout-picture` draws doc/rings_layout.png from the pair cell. CI does
+  not run it.
 - `make convert` runs one conversion of the whole sensor at tt and 25 C in
   the logic view, in a few minutes, and prints the raw code and temp.
   `make convert VIEW=transistor` puts the window and counter wholly on
@@ -273,8 +325,9 @@ failure is on the list in signoff/pending.
 
 | folder | contents |
 |---|---|
-| cells/ | xschem leaf cells (rings, level shifter, tff, OTA, LDO pass stage), the rings typed out by cells/rings.tcl |
-| spice/ | SPICE levels above the leaves (ldo, window, counter, wires, tsense_core) and the logic views of the tff and the counter's output drivers |
+| cells/ | xschem leaf cells (rings, level shifter, tff, OTA, LDO pass stage) |
+| layout/ | the Magic Tcl script that draws both rings, the rule measurement (LU.b and wide-metal spacing) and the layout picture script |
+| spice/ | SPICE levels above the leaves (ldo, window, counter, wires, tsense_core), the ring wire estimates that the ring benches share with wires, and the logic views of the tff and the counter's output drivers |
 | rtl/ | conversion control in SystemVerilog |
 | benches/ | ngspice decks, the whole-sensor deck and the command benches in Tcl |
 | trim/ | trim and correction procedures, nominal words and the curvature fit |

@@ -197,6 +197,27 @@ stays listed here and is not a CI row. fast_hot_wcs cannot be reached from
 the sign-off corners, whose passives are fixed, and slow_hot would be a
 fourth run of ldo_start, for which the budget of CI has no room.
 
+## Drawn rings
+
+Once the rings were drawn and simulated from their extracted netlists (MIM
+1.54 um, doc/design_notes.md), ring_pair and ldo_start, the two crossing
+benches that load the rings, were run again at commit 4afb7a3
+(`make crossings CROSSING_BENCHES="ring_pair ldo_start"`). Every row was met
+at every crossing. The other benches do not simulate the rings.
+
+| row | limit | slow_hot | fast_cold | fast_hot_low | slow_cold_bcs | fast_hot_wcs |
+|---|---|---|---|---|---|---|
+| ring_window (us) | at most 1.6 | 1.167 | 0.808 | 0.808 | 1.167 | 0.808 |
+| ring_slope (LSB/C) | at least 0.9 | 0.936 | 1.326 | 1.322 | 1.009 | 1.231 |
+| ring_slope_max (LSB/C) | at most 1.9 | 1.101 | 1.444 | 1.438 | 1.186 | 1.342 |
+| ldo_startup (us) | at most 10 | 2.46 | 1.69 | 1.99 | 1.44 | 2.54 |
+| ldo_settled_by_ready (us) | at most 4 | 3.33 | 2.17 | 2.77 | 2.05 | 3.52 |
+
+ring_pair also printed resolution_max_c, the row of signoff/rings.toml: 1.068,
+0.754, 0.756, 0.991 and 0.812 C/LSB, against 1.2. slow_hot is the closest
+crossing to ring_slope's 0.9 LSB/C, as slow_cold is among the sign-off
+corners (the same figure, since ring_pair sweeps its own temperatures).
+
 ## Cases listed, not kept as rows
 
 - ldo_start at slow_hot and fast_hot_wcs, above.

@@ -203,13 +203,47 @@ estimates. At tt (signoff sim, one run) it counts 500.25, 555.16, 600.16,
 from 0.827 to 0.863 us. The curvature line was refitted on the corrected
 bench (Trim, below).
 
+### The ring wire estimates were typed into five decks
+
+The taps' 1 fF, the rail's 30 fF and the shifted nets' 10 fF were typed into
+spice/wires.spice and again into ring_pair.sp, trim_cover.sp, rail_load.cir
+and ring_noise.cir, so a new estimate in one place would have left the others
+behind. They are now the subcircuit ring_wires in spice/ring_wires.spice,
+which the wires of the core and each of the four decks instantiate. The decks
+find the file in different ways:
+
+| deck | how it finds spice/ring_wires.spice |
+|---|---|
+| whole sensor | spice/wires.spice includes it from its own folder, which ngspice and signoff both search first |
+| ring_pair.sp, trim_cover.sp | included by its path in the project, as signoff finds spice/ldo.spice |
+| rail_load.cir | through spice/wires.spice in the run.spice of benches/sensor.tcl |
+| ring_noise.cir | benches/noise.tcl writes the include into the run's run.spice |
+| ring_pair.sp under `make accuracy` | benches/ring_accuracy.tcl makes the bench's relative includes absolute |
+
+ring_pair and rail_load now carry the rail's 30 fF as well, on a rail held by
+a source. Nothing moved: ring_pair, counter_parity and trim_cover with three
+samples at tt (signoff sim), `make convert` and the noise deck of the ripple
+bench printed the same digits before and after, one run each. window_len,
+which reaches the file through spice/wires.spice, ran once afterwards at
+slow_hot and met both of its rows.
+
 ### The mismatch bench measured C past W's span
 
 The first 30-sample run of trim_cover counted 16 periods of C from the first
 C rise after W's third rise, and checked that they end inside W's eight
 periods. Two samples whose C ring ran slow by 4 to 6 % ended 7 ps past it, so
-the check voided their runs. The count is now 14 periods, which leaves about
-11 % of margin at both temperatures.
+the check voided their runs. The count became 14 periods, which leaves about
+11 % of margin at 25 and 100 C.
+
+At -20 C the typical raw is 501, and 14 periods of C end inside W's eight
+only while raw is above 480, since the first C rise may come up to one C
+period after W's third. That margin of 4 % is little more than one sigma of
+the mismatch spread. With 12 periods the count holds for any raw above 416,
+so trim_cover now times C over 12 periods at every temperature. Raw at 25
+and 100 C then reads 0.02 to 0.05 LSB lower than with 14 periods (the 30
+samples below against those of commit def6622). The rail drifts up by 0.10
+to 0.27 mV over W's span and the shorter span of C lies earlier in it, but
+whether that accounts for the shift was not worked out.
 
 ### tff sweep state lost between runs
 
@@ -581,9 +615,10 @@ The line (c2_0 = -6.77494e-4 per C, k_2 = -1.17071e-2 per C,
 q_0 = 1.177914) leaves at most 54 ppm/C, 0.29 C at -20 C, at fs. Without the
 wire estimates (commit 3672e4b) it left at most 55 ppm/C, and with the
 seven- and nine-stage rings before them at most 61 ppm/C, also at fs.
-The nominal words of trim/nominal.tcl are 778 (gain) and -168 (curve), where
-the ring pair without its wire estimates gave 766 and -173. One
-LSB of noise on r2 moves the curve word by about 6 (25 ppm/C).
+On the schematic rings the nominal words were 778 (gain) and -168 (curve),
+where the ring pair without its wire estimates gave 766 and -173. One
+LSB of noise on r2 moves the curve word by about 6 (25 ppm/C). The line now
+in trim/nominal.tcl is fitted on the extracted rings (Drawn rings, below).
 
 ### The one-point trim misses its stretch limit at the outer corners
 
@@ -604,17 +639,19 @@ and no attempt is recorded yet.
 
 The trim words must cover the spread that local mismatch gives the untrimmed
 code. benches/trim_cover.sp simulates the LDO, both rings and their shifters
-with the kit's mismatch models, one sample a run, at 25 and 100 C. The LDO's
-dummy load is off from the start. A first transient holds the rail at the
-LDO's own value and measures the rings' mean current over whole periods of
-each ring; the second carries that current as a bench load until the rings
-start at 1 ns, so the rail starts settled (it then drifts by 0.13 to 0.22 mV
-over the measurement). Raw is 256 T_W / T_C from 8 periods of W and 14 of C,
-at the whole-sensor setting (trap, 50 ps cap). With the nominal models the
-bench reads 555.46 and 654.17, against 555 and 654 from the whole sensor at
-tt. benches/trim_cover.tcl rounds each reading to a quarter LSB, as the mean
-of four conversions is, runs the two-point procedure and prints the margin of
-each word, in steps of that word, to the nearer end of its range.
+with the kit's mismatch models, one sample a run, at 25 and 100 C (and at
+-20, 60 and 125 C since commit 0d5ff03, below). The LDO's dummy load is off
+from the start. A first transient holds the rail at the LDO's own value and
+measures the rings' mean current over whole periods of each ring; the second
+carries that current as a bench load until the rings start at 1 ns, so the
+rail starts settled (it then drifts by 0.13 to 0.22 mV over the
+measurement). Raw is 256 T_W / T_C from 8 periods of W and 14 of C (12 since
+commit 0d5ff03), at the whole-sensor setting (trap, 50 ps cap). With the
+nominal models and 14 periods of C the bench reads 555.46 and 654.17,
+against 555 and 654 from the whole sensor at tt. benches/trim_cover.tcl
+rounds each reading to a quarter LSB, as the mean of four conversions is,
+runs the two-point procedure and prints the margin of each word, in steps of
+that word, to the nearer end of its range.
 
 30 samples at tt (`signoff sim signoff/tsense.toml trim_cover --corner tt`,
 schematic, commit 7585f93):
@@ -641,10 +678,51 @@ against 0.7 % for the stacked 0.35 um devices of W, and the LDO's offset
 (1.6 mV sigma on the rail) adds under 1 LSB. Larger C devices with a smaller
 MIM load would narrow it at the cost of ring current. No row asks for it, and
 the two-point trim removes offset and gain, so the rings stay as they are.
-The error after trim at the outer temperatures under mismatch is not
-simulated, since each sample runs only at the trim points. The curve word
-moves by 10 (sigma), 38 ppm/C or 0.2 C at -20 C, and whether each sample's
-curvature follows it is not known.
+The curve word moves by 10 (sigma), 38 ppm/C or 0.2 C at -20 C. Whether each
+sample's curvature follows it is answered below.
+
+### Trimmed error under mismatch
+
+Since commit 0d5ff03 trim_cover runs each sample at -20, 25, 60, 100 and
+125 C, trims it from its 25 and 100 C readings as above, and corrects the
+other three readings with tsense::correct, the integer arithmetic of the
+control. A single conversion counts floor(raw) or floor(raw) + 1, as the
+phase of C at the opening falls, and the post script takes the worse of the
+two codes at each temperature. Its worst over the three temperatures is
+trim_error_c, held to 2.5 C by the own row trim_mismatch_error.
+
+30 samples at tt (`signoff sim signoff/tsense.toml trim_cover --corner tt
+--samples 30 -j 3`, schematic, commit 0d5ff03, one run):
+
+| figure | -20 C | 25 C | 60 C | 100 C | 125 C |
+|---|---|---|---|---|---|
+| raw, mean | 498.64 | 553.74 | 598.87 | 652.79 | 687.64 |
+| raw, sigma | 16.2 | 17.2 | 18.0 | 18.9 | 19.5 |
+| raw, range | 465.1 to 542.3 | 518.6 to 599.7 | 562.6 to 646.6 | 615.2 to 702.3 | 649.3 to 738.2 |
+| worst trimmed error (C) | 1 | | 1 | | 1 |
+| samples with 1 C, the others 0 C | 25 | | 22 | | 26 |
+
+Every sample's trim_error_c is 1 C. The figure is set by the counting and
+the output rounding, not by the trim. With each sample's raw and words from
+the same run put into the correction's formula in real numbers (worked out
+outside the bench), the trimmed reading was off by -0.67 to +0.26 C at
+-20 C, +0.02 to +0.29 C at 60 C and -0.74 to -0.20 C at 125 C. One count is
+0.76 C at 25 C and the output rounds to whole degrees, so one of the two
+codes reads 1 C off unless the reading sits near a whole degree. With the
+curve word that the line in q gives it, each sample's reading stays within
+0.74 C before counting and rounding.
+
+The worst word margins of this run are 1946 steps of the offset word, 737
+of the gain word and 310 of the curve word. The mean less and plus 3 sigma
+is 502.1 / 605.4 LSB for raw at 25 C and 92.9 / 105.2 LSB for the span.
+Against the CI run of commit 4a630c9, the 12 periods of C moved the gain
+margin from 739 and the 3 sigma bounds by under 0.05 LSB.
+
+The bench took 11.5 core-minutes under signoff sim on three cores (user and
+system time of the command) against 4.8 for the two-temperature bench of
+commit def6622 run the same way just before. ngspice alone took 23 s of one
+core a sample against 9.4 to 11.9 s (three samples of each, rerun by hand
+from their run folders).
 
 ## LDO
 
@@ -876,3 +954,94 @@ XCC's second node from VRING to VSS and changes nothing else in the six
 netlists. `signoff sim signoff/tsense.toml ldo_loop --corner tt -j 1`
 (schematic, commit b26133b) read phase_margin_deg 58.492 on the good cells,
 as in the CI run of commit e8d7539, and 3.68 with the fault.
+
+## Drawn rings
+
+Both rings are drawn by layout/rings.tcl from the kit's Magic generators and
+written flat. Each ring is one row at a 4.4 um stage pitch with a dummy stage
+at each end (every terminal on its rail), Metal1 rails over a substrate tie
+and an NWell tie, and a Metal2 strap over each rail joined at every pitch.
+ring_sense's stacks share one diffusion per row. ring_ref's MIM bottom plates
+sit on the stage outputs and one TopMetal1 strip ties every top plate to VSS
+through the end MIMs. The wrap-around from the last stage to stage 0 runs on
+Metal3 below the MIM plates. Figures below are from `signoff sim` of
+benches/ring_pair.sp on the extracted rings (capacitance only) unless a note
+says otherwise.
+
+### Extracted wiring slowed the counted ring by 45 %
+
+The first drawing kept the schematic's 1.83 um MIM, covered the row with a
+TopMetal1 sheet for the top plates, and ran the wrap-around on Metal4 under the
+MIM plates. At tt it read T_W 6.71 ns and T_C 4.02 ns at 25 C, against 5.99 and
+2.76 ns on the schematic rings, and N fell from 555 to 427. The slope fell to
+0.92 to 1.03 LSB/C, which scales to about 0.77 LSB/C at slow_cold, a step of
+1.3 C against the 1.2 C of ring_resolution. Magic put 2.5 to 5.5 fF of wiring
+on each C node against about 8 fF of MIM, gates and junctions. Most of it was
+TopMetal1 over the margins and edges of the bottom plates (about 1 fF a node by
+the kit's extraction rules) and, on c0, the Metal4 wrap-around under every
+plate.
+
+- The sheet became a strip no wider than the MIM contact, with a TopVia1 beside
+  each end MIM, and the wrap-around moved to Metal3 below the plates. T_C fell
+  to 3.84 ns and N rose to 451.
+- The rest of the wiring is part of the load now, so the MIM was cut to
+  1.54 um, the least side that still takes a legal Vmim (1.14 um plus 0.2 um
+  of MIM around it; at 1.48 um the generator drew none and the kit's deck
+  flagged MIM.h). The schematic carries the same MIM, with its top plate on
+  VSS as drawn.
+
+With the 1.54 um MIM the extracted pair reads N = 530 at tt and 25 C, slopes
+of 1.14 to 1.27 LSB/C at tt, 0.94 to 1.10 at slow_cold and 1.33 to 1.44 at
+fast_hot, and a longest window of 1.17 us at slow_cold. ring_resolution reads
+0.88, 1.07 and 0.75 C/LSB. The curvature line was refitted on the extracted
+rings (`make nominal`): nominal words 844 and -145, largest residual 49 ppm/C
+(0.27 C at -20 C, at fs).
+
+### The MIM via stack sat too close to the MIM
+
+At a 3.6 um pitch the Via4 of each output's stack landed 0.17 um from the MIM
+edge. Magic's rule set wants 0.81 um between Via4 and a MIM (MIM.i there); the
+kit's KLayout deck has no such rule. The pitch went to 4.4 um and the MIM
+centre moved 1.9 um left of the output strap, so the Via4 lands on a Metal5
+tab 0.98 um from the MIM.
+
+### The kit's wide-metal spacing rules miss two wide lines
+
+layout/rules.py measures LU.b and the wide-metal spacing itself. While its
+tests were written, the kit's deck formulation of M1.e, M1.f, Mn.e, Mn.f and
+TM2.bR was run on two 1 um Metal1 lines 0.2 um apart and found nothing: it
+compares the metal against a copy of its own wide parts, which hides the
+neighbour's edge when both lines are wide. A wide line beside a narrow one is
+flagged. rules.py checks the pair unshielded, and `make test` runs it on both
+drawn rings (worst margins 0.18 um on ring_ref and 0.17 um on ring_sense,
+LU.b at most 2.6 um).
+
+### CI over its budget on the drawn rings
+
+The CI run of commit 7272857 took 286.7 core-minutes against the budget of
+260, and 41.5 minutes of wall time against 45. Against the run of commit
+4a630c9 (174.9), three things added to it:
+
+- This machine ran slower on the day. tff_toggle and counter_parity, which
+  simulate no ring, took 25 to 45 % more CPU time than in the run of 4a630c9,
+  and `make cost` at 7272857 read the same points per microsecond as at
+  0e2e19f with 40 % more CPU time in the transistor view, whose counting
+  chain did not change. tff_toggle alone at tt on the idle machine took
+  2.27 core-minutes, against 1.6.
+- trim_cover reads five temperatures instead of two (16.1 core-minutes
+  against 3.7), and signoff/rings.toml runs the ring pair at three corners
+  (4.5).
+- The extracted rings carry 16 layout dummies among 199 MOS devices, and the
+  window is 12 % longer with the slower W.
+
+By the ratio of the unchanged benches the run would have taken about 210
+core-minutes at the speed of 4a630c9's run, an estimate and not a run. No cut
+of the plan's order was taken in this change: the remaining ones shorten the
+settle before a conversion or a bench's sweep, and each needs its own runs
+at every corner to show that no row moves. The budget stays in
+signoff/pending (ci_budget) with this figure. The CI run of commit 1d2f7e1,
+which changed only the layout script's structure (the GDS is the same) and
+the Makefile, printed the same row figures and took 310.1 core-minutes and
+47.7 minutes of wall time, over the 45 minutes too; tff_toggle took 2.3
+core-minutes in it.
+
