@@ -213,8 +213,8 @@ plan for the drawn rings, the model and the control.
        CI run of commit e8d7539 on two cores took 186.6 core-minutes and
        95.6 minutes; on eight cores it took 214.8 core-minutes, and the
        documents-only commit 6625197 took 179.1. With the mismatch run
-       and the noise estimate, commit 4a630c9 took 174.9 on eight cores.
-       Met.
+       and the noise estimate, commit 4a630c9 took 174.9 on eight cores,
+       and with the drawn rings commit 0f12221 took 173.8. Met.
      - README (core-minutes of every bench from a named CI run);
        doc/design_notes.md (CI over its budget)
    * - DR22

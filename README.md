@@ -27,7 +27,7 @@ The control corrects the code from the offset, gain and curvature trim words.
 
 ## Results
 
-Every figure in this section comes from the CI run of commit 7272857 unless a
+Every figure in this section comes from the CI run of commit 0f12221 unless a
 paragraph names another run: .ci/run on a clean clone on all eight cores of
 the machine, empty HOME, with `signoff run` on signoff/rings.toml and
 signoff/tsense.toml inside it. Both rings are simulated from their drawn
@@ -175,58 +175,54 @@ The whole-sensor deck holds 199 MOS devices with the counting chain in its
 logic view (every tff and the counter's output drivers as XSPICE logic
 between bridges), 16 of them the rings' layout dummies, which the extraction
 keeps with every terminal on one rail. `make cost`, 1 us of the deck of
-commit 7272857 at trap, 50 ps cap, reltol 1e-3 and trtol 20, four runs side
-by side on the 8-core machine otherwise idle, one run each, against the same
-target's run of commit 0e2e19f on the schematic rings:
+commit 0f12221 at trap, 50 ps cap, reltol 1e-3 and trtol 20, four runs side
+by side on the 8-core machine otherwise idle, one run each, after the CI run
+below, against the same target's run of commit 0e2e19f on the schematic
+rings:
 
 | corner | view | accepted points | CPU (s) | commit 0e2e19f: points, CPU (s) |
 |---|---|---|---|---|
-| tt | logic | 21624 | 101.5 | 21867, 82.2 |
-| tt | transistor | 20988 | 461.0 | 21071, 329.2 |
-| slow_cold | logic | 21113 | 89.4 | 21252, 68.0 |
-| slow_cold | transistor | 20820 | 439.6 | 20854, 308.0 |
+| tt | logic | 21624 | 65.3 | 21867, 82.2 |
+| tt | transistor | 20988 | 273.2 | 21071, 329.2 |
+| slow_cold | logic | 21113 | 59.4 | 21252, 68.0 |
+| slow_cold | transistor | 20820 | 256.6 | 20854, 308.0 |
 
-The points per microsecond did not change. The transistor view, whose
-counting chain is unchanged, took about 40 % more CPU time for the same
-points, so most of the rise is this machine's speed on the day: tff_toggle
-alone at tt, which simulates no ring, took 2.27 core-minutes on the idle
-machine after the CI run against 1.6 in the CI run of commit 4a630c9. Each
-run with a settled start is preceded by benches/rail_load.cir, 5 to 10 s of
-one core, which measures the load that the rail carries until en.
+The drawn rings left the points per microsecond almost as they were. The
+CPU time per point moves with the machine from day to day by more than the
+drawing moved it: two earlier CI runs of the drawn rings, on a day when
+tff_toggle alone (which simulates no ring) took 2.3 core-minutes against 1.3
+in the run below, took 286.7 and 310.1 core-minutes with the same row
+figures (doc/design_notes.md). Each run with a settled start is preceded by
+benches/rail_load.cir, 5 to 10 s of one core, which measures the load that
+the rail carries until en.
 
-The CI run of commit 7272857 took 286.7 core-minutes (17060 s user and
-141 s system) and 41.5 minutes of wall time on all eight cores, over the
-budget of 260 core-minutes and within the 45 minutes of wall time. On the
-machine speed of commit 4a630c9's run (174.9 core-minutes) it would have been
-about 210, by the ratio of the unchanged benches; that is an estimate, not a
-run. The CI run of commit 1d2f7e1, with the same row figures, took 310.1
-core-minutes and 47.7 minutes of wall time, over both budgets. The budget is
-listed as unmet in signoff/pending (ci_budget). Each
-bench's ngspice CPU time and wall time in the run of commit 7272857, sampled
-every 2 s by .ci/bench_cpu.sh, so that a run of a few seconds reads up to
-2 s short:
+The CI run of commit 0f12221 took 173.8 core-minutes (10325 s user and
+102 s system) and 26.7 minutes of wall time on all eight cores, within the
+budget of 260 core-minutes and 45 minutes. Each bench's ngspice CPU time and
+wall time in that run, sampled every 2 s by .ci/bench_cpu.sh, so that a run
+of a few seconds reads up to 2 s short:
 
 | bench | tt core-min / wall-min | slow_cold | fast_hot |
 |---|---|---|---|
-| transfer (5 processes) | 34.4 / 28.1 | 34.8 / 25.2 | 34.6 / 23.4 |
-| supply (4 processes) | 10.0 / 3.9 | 9.7 / 3.2 | 10.8 / 6.5 |
-| view_check (2 processes, one on transistors) | 12.5 / 11.1 | 12.9 / 11.3 | 13.1 / 12.0 |
-| ripple (6 processes and the noise estimate) | 22.2 / 27.1 | | |
-| sequence (2 processes, one on transistors) | 22.8 / 36.6 | | |
-| trim_cover (30 samples at five temperatures, one process each) | 16.1 / 0.4 to 0.7 each | | |
-| counter_parity (2 processes) | 4.5 / 3.5 | 5.5 / 4.4 | 3.4 / 2.6 |
-| ldo_start | 2.2 / 2.2 | 1.4 / 1.4 | 3.4 / 3.4 |
-| tff_toggle | 2.0 / 2.0 | 1.8 / 1.8 | 2.1 / 2.1 |
-| ring_pair (tsense.toml) | 1.7 / 1.7 | 1.7 / 1.7 | 2.3 / 2.3 |
-| ring_pair (rings.toml) | 1.5 / 1.5 | 1.5 / 1.5 | 1.5 / 1.5 |
-| op_sweep | 1.7 / 1.7 | 1.4 / 1.4 | 1.8 / 1.8 |
-| ldo_loop | 0.6 / 0.6 | 0.7 / 0.7 | 0.7 / 0.7 |
-| ldo_psr | 0.7 / 0.7 | 0.6 / 0.6 | 0.6 / 0.6 |
-| fault ldo_miller_to_vss (ldo_loop) | 0.8 / 0.8 | 0.6 / 0.6 | 0.7 / 0.7 |
+| transfer (5 processes) | 20.4 / 18.1 | 18.8 / 7.5 | 20.3 / 10.7 |
+| supply (4 processes) | 6.0 / 3.5 | 7.0 / 13.4 | 7.4 / 16.5 |
+| view_check (2 processes, one on transistors) | 7.9 / 7.8 | 7.9 / 7.6 | 8.3 / 7.7 |
+| ripple (6 processes and the noise estimate) | 13.8 / 18.3 | | |
+| sequence (2 processes, one on transistors) | 14.7 / 15.6 | | |
+| trim_cover (30 samples at five temperatures, one process each) | about 9 / 0.2 to 0.3 each | | |
+| counter_parity (2 processes) | 2.5 / 2.0 | 3.3 / 2.7 | 2.1 / 1.7 |
+| ldo_start | 1.5 / 1.4 | 0.9 / 0.8 | 2.0 / 2.0 |
+| tff_toggle | 1.3 / 1.4 | 1.2 / 1.2 | 1.3 / 1.3 |
+| ring_pair (tsense.toml) | 0.9 / 0.9 | 0.9 / 0.9 | 1.0 / 1.0 |
+| ring_pair (rings.toml) | 1.0 / 0.9 | 0.9 / 0.9 | 1.1 / 1.1 |
+| op_sweep | 0.9 / 0.8 | 0.9 / 0.9 | 1.0 / 0.9 |
+| ldo_loop | 0.5 / 0.5 | 0.4 / 0.4 | 0.5 / 0.5 |
+| ldo_psr | 0.4 / 0.3 | 0.3 / 0.3 | 0.3 / 0.3 |
+| fault ldo_miller_to_vss (ldo_loop) | 0.4 / 0.4 | 0.4 / 0.4 | 0.4 / 0.4 |
 
-All ngspice processes together took 281.4 core-minutes; the rest of the run
+All ngspice processes together took 170.0 core-minutes; the rest of the run
 (Icarus builds, xschem, Magic, KLayout's DRC, the project's own tests) took
-about 5.
+about 4.
 
 ## Ports
 

@@ -201,9 +201,10 @@ fourth run of ldo_start, for which the budget of CI has no room.
 
 Once the rings were drawn and simulated from their extracted netlists (MIM
 1.54 um, doc/design_notes.md), ring_pair and ldo_start, the two crossing
-benches that load the rings, were run again at commit 4afb7a3
-(`make crossings CROSSING_BENCHES="ring_pair ldo_start"`). Every row was met
-at every crossing. The other benches do not simulate the rings.
+benches that load the rings, were run again at commit 0f12221
+(`make crossings CROSSING_BENCHES="ring_pair ldo_start"`, 12.7 core-minutes
+and 7.7 minutes of wall time on the 8-core machine after its CI run). Every
+row was met at every crossing. The other benches do not simulate the rings.
 
 | row | limit | slow_hot | fast_cold | fast_hot_low | slow_cold_bcs | fast_hot_wcs |
 |---|---|---|---|---|---|---|
