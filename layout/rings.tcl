@@ -236,6 +236,35 @@ proc enable_column {n_gate p_gate p_drain p_out x_left y_mid y_pv} {
     hwire metal2 [lindex $p_drain 0] [lindex $p_out 0] $y_pv
 }
 
+# A stage's input, output strap and load, the same in both rings. The row's
+# heights are the calling ring's own (y_nt, y_nv, y_pv, y_mid, y_wrap,
+# vss_y), and stage 0's input is kept there in first_input for the
+# wrap-around from the last stage. Returns the strap's x.
+proc stage_wiring {i stages x1 x2 n_in p_in n_out p_out out load x_load} {
+    global rail_h
+    upvar 1 y_nt y_nt y_nv y_nv y_pv y_pv y_mid y_mid y_wrap y_wrap vss_y vss_y \
+        first_input first_input
+    gate_bar $x1 $x2 $n_in $p_in
+    set in_via [gate_input $x1 $y_mid]
+    if {$i == 0} { set first_input $in_via }
+    set strap_x [strap $n_out $p_out $y_nv $y_pv]
+    stage_input $i $strap_x $in_via $y_mid
+    load_or_tap $out MD$i $load $x_load $strap_x $y_nt $y_nv $y_mid [expr {$vss_y + $rail_h}]
+    if {$i == $stages - 1} {
+        wrap_around $strap_x $first_input $y_nv $y_wrap $y_mid
+    }
+    return $strap_x
+}
+
+# A ring's top cell, made and loaded, named in top for the port labels
+proc new_top {name} {
+    global top
+    set top $name
+    cellname create $top
+    load $top
+    return $top
+}
+
 proc rail_ports {x y_vdd y_vss} {
     global rail_h
     port_label VRING metal1 $x $y_vdd [expr {$x + 0.3}] [expr {$y_vdd + $rail_h}] 4
@@ -263,10 +292,7 @@ proc ring_ref {} {
     set x_right [expr {($stages + 1) * $pitch}]
     set nodes {c0 c1 OUTP OUTN c4}
 
-    global top
-    set top ring_ref_draw
-    cellname create $top
-    load $top
+    set top [new_top ring_ref_draw]
     set cap [magic::gencell_makecell sg13g2::cap_cmim w $mim l $mim wmin 1.14 lmin 1.14]
     load $cap
     load $top
@@ -338,21 +364,12 @@ proc ring_ref {} {
             leg $p_vdd $vdd_y
         }
 
-        # input from the previous stage, or from the last stage
-        gate_bar [lindex $n_in 0] [lindex $n_in 0] $n_in $p_in
-        set in_via [gate_input [lindex $n_in 0] $y_mid]
-        if {$i == 0} { set first_input $in_via }
-        set strap_x [strap $n_out $p_out $y_nv $y_pv]
-        stage_input $i $strap_x $in_via $y_mid
+        set strap_x [stage_wiring $i $stages [lindex $n_in 0] [lindex $n_in 0] $n_in $p_in \
+            $n_out $p_out $out $load [expr {$x0 + $load_x}]]
 
         # MIM via stack, on a Metal5 tab from the plate
         stack $strap_x $y_cap via4
         rect metal5 [expr {$cx + $mim / 2.0 + 0.5}] [expr {$y_cap - 0.2}] [expr {$strap_x + 0.2}] [expr {$y_cap + 0.2}]
-
-        load_or_tap $out MD$i $load [expr {$x0 + $load_x}] $strap_x $y_nt $y_nv $y_mid [expr {$vss_y + $rail_h}]
-        if {$i == $stages - 1} {
-            wrap_around $strap_x $first_input $y_nv $y_wrap $y_mid
-        }
     }
 
     rail_ports $x_left $vdd_y $vss_y
@@ -381,10 +398,7 @@ proc ring_sense {} {
     set x_right [expr {($stages + 1) * $pitch}]
     set nodes {s0 s1 OUTP OUTN s4}
 
-    global top
-    set top ring_sense_draw
-    cellname create $top
-    load $top
+    set top [new_top ring_sense_draw]
     rails $x_left $x_right $vss_y $vdd_y 3.8 6.7
 
     set nmos [device $top nmos 0.3 0.35 top]
@@ -438,16 +452,7 @@ proc ring_sense {} {
         }
 
         # all four gates of the stage on one Metal1 bar
-        gate_bar $xa $xb $n_in $p_in
-        set in_via [gate_input $xa $y_mid]
-        if {$i == 0} { set first_input $in_via }
-        set strap_x [strap $n_out $p_out $y_nv $y_pv]
-        stage_input $i $strap_x $in_via $y_mid
-
-        load_or_tap $out MD$i $load [expr {$x0 + $load_x}] $strap_x $y_nt $y_nv $y_mid [expr {$vss_y + $rail_h}]
-        if {$i == $stages - 1} {
-            wrap_around $strap_x $first_input $y_nv $y_wrap $y_mid
-        }
+        stage_wiring $i $stages $xa $xb $n_in $p_in $n_out $p_out $out $load [expr {$x0 + $load_x}]
     }
 
     rail_ports $x_left $vdd_y $vss_y
