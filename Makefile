@@ -10,7 +10,7 @@ NETLISTS := $(patsubst cells/%.sch,$(BUILD)/netlist/%.spice,$(CELLS))
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists rtl layout extracted layout-picture convert cost nominal accuracy crossings pictures picture-tools rules test own-tests signoff clean
+.PHONY: all netlists rtl layout extracted layout-picture convert cost nominal model-params trim-instances accuracy crossings pictures picture-tools rules test own-tests signoff clean
 
 all: netlists rtl layout
 
@@ -116,6 +116,20 @@ nominal: netlists layout
 	signoff sim trim/corners.toml ring_pair -j 2 \
 	    --corner tt,ss_wcs,ff_bcs,ss_bcs,ff_wcs,sf,fs --out build/curve/runs
 	tclsh trim/fit_nominal.tcl build/curve/runs/spec/ring_pair/*/run.log
+
+# MODEL PARAMETERS
+# The rings and the LDO at each corner, about 2 CPU-minutes a corner, for
+# model/params/, which the logic bench and the trim procedure's test read.
+# The model bench makes its own at its corner.
+model-params: netlists extracted
+	tclsh benches/model_params.tcl tt slow_cold fast_hot
+
+# TRIM INSTANCES
+# The trim_cover samples' periods for tests/trim/procedure.test, 30 samples
+# at tt, about 10 CPU-minutes, so kept out of CI.
+trim-instances: netlists layout
+	signoff sim signoff/tsense.toml trim_cover --corner tt -j 2 --out build/trim_instances/trim_cover
+	tclsh trim/instances.tcl build/trim_instances/trim_cover/spec/trim_cover/tt_sample_*/run.log
 
 # INTEGRATION ACCURACY OF THE RING PAIR
 # 23 runs of the ring pair, two at a time, about 32 CPU-minutes, so kept out

@@ -185,3 +185,50 @@ proc measure::op_cases {text vref failures {expected 0}} {
     }
     return [dict create cases [llength $sections] worst_rail $worst failed $failed]
 }
+
+# CODES OF ONE CONVERSION
+# The window holds N half periods of C, and the counter takes both of its
+# edges. C rises at even phases (in half periods) and falls 2 d later, d its
+# duty, so a window opening at phase p counts the edges in (p, p + N]. The
+# count lies within 2 max(d, 1 - d) of N, so away from d = 0.5 a third code
+# appears where N is near a whole number.
+proc measure::count {phase mean duty} {
+    set fall [expr {2.0 * $duty}]
+    set end [expr {$phase + $mean}]
+    return [expr {entier(floor($end / 2) - floor($phase / 2)
+        + floor(($end - $fall) / 2) - floor(($phase - $fall) / 2))}]
+}
+
+# Each code that some opening phase gives, lowest first, with one phase in
+# [0, 2) that gives it. The count changes only where p or p + N meets an edge.
+proc measure::code_phases {mean duty} {
+    foreach {name value} [list mean $mean duty $duty] {
+        if {![string is double -strict $value]} {
+            error "measure::code_phases: $name must be a number, got \"$value\""
+        }
+    }
+    measure::require measure::code_phases {$mean > 0} "the mean code must be positive, got $mean"
+    measure::require measure::code_phases {$duty > 0 && $duty < 1} "C's duty must be between 0 and 1, got $duty"
+    set fall [expr {2.0 * $duty}]
+    set edges [list 0.0 2.0]
+    foreach edge [list $fall [expr {-$mean}] [expr {$fall - $mean}]] {
+        lappend edges [expr {$edge - 2 * floor($edge / 2)}]
+    }
+    set edges [lsort -real $edges]
+    set phases [dict create]
+    foreach low [lrange $edges 0 end-1] high [lrange $edges 1 end] {
+        if {$high - $low > 1e-6} {
+            set phase [expr {($low + $high) / 2}]
+            set code [count $phase $mean $duty]
+            if {![dict exists $phases $code]} {
+                dict set phases $code $phase
+            }
+        }
+    }
+    set out [dict create]
+    foreach code [lsort -integer [dict keys $phases]] {
+        dict set out $code [dict get $phases $code]
+    }
+    return $out
+}
+

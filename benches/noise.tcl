@@ -115,28 +115,14 @@ proc noise::edge_slew {rise fall} {
 # cells, the kit's standard cells for the enable buffer, the ring wires and
 # the open copies.
 proc noise::prepare {setting} {
-    variable root
-    global env
-    set folder [file join [dict get $setting dir] noise]
-    file mkdir $folder
     set file [open [dict get $setting netlist]]
     set netlist [read $file]
     close $file
-    set stdcells [file join $env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
-    if {![file exists $stdcells]} {
-        error "noise: the kit's standard cells are missing: $stdcells"
-    }
-    set file [open [file join $folder run.spice] w]
-    puts $file "* ring_noise: [dict get $setting corner], written by benches/noise.tcl"
-    puts $file ".include [dict get $setting header]"
-    puts $file ".include [dict get $setting netlist]"
-    puts $file ".include $stdcells"
-    puts $file ".include [file join $root spice ring_wires.spice]"
+    set stages {}
     foreach cell {ring_sense ring_ref} {
-        puts $file [open_stage $netlist $cell]
+        lappend stages [open_stage $netlist $cell]
     }
-    close $file
-    return $folder
+    return [sensor::block_folder $setting noise {ring_wires} $stages]
 }
 
 # The estimate from the run's log (sensor::figure reads each figure, and the

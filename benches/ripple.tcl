@@ -17,7 +17,6 @@ foreach phase $phases {
 
 # Ring jitter, which no transient holds, beside the conversions
 set noise_folder [noise::prepare [sensor::setting]]
-sensor::spiceinit $noise_folder
 set noise_run [sensor::start $noise_folder 0 [file join $here ring_noise.cir]]
 
 set logs [sensor::run_all $jobs]

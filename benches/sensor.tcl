@@ -52,8 +52,14 @@ proc sensor::setting {} {
                 error "sensor: $name is not set, so this is not a signoff run"
             }
         }
+        foreach name {SIGNOFF_VDD SIGNOFF_VREF} {
+            if {![info exists env($name)]} {
+                error "sensor: $name is not set by this signoff run"
+            }
+        }
         return [dict create header $env(SIGNOFF_HEADER) netlist $env(SIGNOFF_NETLIST) \
-            dir $env(SIGNOFF_DIR) temp $env(SIGNOFF_TEMP) corner $env(SIGNOFF_CORNER)]
+            dir $env(SIGNOFF_DIR) temp $env(SIGNOFF_TEMP) corner $env(SIGNOFF_CORNER) \
+            vdd $env(SIGNOFF_VDD) vref $env(SIGNOFF_VREF)]
     }
 
     variable corner
@@ -86,7 +92,8 @@ proc sensor::setting {} {
         close $part
     }
     close $file
-    return [dict create header $header netlist $netlist dir $dir temp $temp corner $corner]
+    return [dict create header $header netlist $netlist dir $dir temp $temp corner $corner \
+        vdd $vdd vref 0.89]
 }
 
 # CONTROL IMAGE
@@ -106,6 +113,35 @@ proc sensor::control {dir ready} {
     }
     lappend made $image
     return $image
+}
+
+# BLOCK RUN FOLDER
+# For a deck of the rings or the LDO alone: run.spice holds the corner's
+# header, the cells, the kit's standard cells for the enable buffers, the
+# given levels of spice/ and any further lines.
+proc sensor::block_folder {setting name levels {lines {}}} {
+    variable root
+    global env
+    set stdcells [file join $env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
+    if {![file exists $stdcells]} {
+        error "sensor: the kit's standard cells are missing: $stdcells"
+    }
+    set folder [file join [dict get $setting dir] $name]
+    file mkdir $folder
+    set file [open [file join $folder run.spice] w]
+    puts $file "* $name: [dict get $setting corner], written by benches/sensor.tcl"
+    puts $file ".include [dict get $setting header]"
+    puts $file ".include [dict get $setting netlist]"
+    puts $file ".include $stdcells"
+    foreach level $levels {
+        puts $file ".include [file join $root spice $level.spice]"
+    }
+    foreach line $lines {
+        puts $file $line
+    }
+    close $file
+    spiceinit $folder
+    return $folder
 }
 
 # Cell netlist of a view, written once a bench folder

@@ -5,6 +5,7 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root trim trim.tcl]
+source [file join $root benches measure.tcl]
 
 proc fail {message} {
     puts stderr "trim_cover: $message"
@@ -51,13 +52,17 @@ if {[catch {tsense::trim2 $r1 $r2} words]} {
 set margins [tsense::margins $words]
 
 # TRIMMED ERROR
-# A single conversion counts floor(raw) or one more, as the phase of C at the
-# opening falls, so each temperature takes the worse of the two codes.
+# A single conversion counts one of the codes that C's phase at the opening
+# can give around raw (measure::code_phases), so each temperature takes the
+# worst of them.
 set errors [dict create]
 foreach {name temp} $checked {
-    set count [expr {entier(floor([dict get $raws $name]))}]
+    set duty [figure $text c_duty_$name]
+    if {[catch {measure::code_phases [dict get $raws $name] $duty} codes]} {
+        fail $codes
+    }
     set worst 0
-    foreach code [list $count [expr {$count + 1}]] {
+    foreach code [dict keys $codes] {
         if {[catch {tsense::correct $code [dict get $words offset] [dict get $words gain] \
                 [dict get $words curve]} reading]} {
             fail $reading

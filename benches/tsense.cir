@@ -66,6 +66,39 @@ let rail_mv = rail_pp * 1000
 let idd = (i_bias - i_vdd) * 1e6
 echo "rail_pp_mv = $&rail_mv"
 echo "idd_ua = $&idd"
+
+* C AT THE FIRST OPENING
+* The counter's opening latch shuts as open_late_b falls, and its gate as
+* closed_late_b falls. C's phase there, in half periods since it last rose,
+* starts the model's conversion.
+let open_at = -1
+let close_at = -1
+let c_rise = -1
+let c_next = -1
+let c_after = -1
+meas tran open_at when v(xcore.xcounter.open_late_b)=$&half fall=1
+meas tran close_at when v(xcore.xcounter.closed_late_b)=$&half fall=1
+if (open_at > 0 & close_at > open_at)
+  meas tran c_rise when v(xcore.c)=$&half rise=1 td=$&open_at
+  meas tran c_next when v(xcore.c)=$&half rise=2 td=$&open_at
+  meas tran c_after when v(xcore.c)=$&half rise=1 td=$&close_at
+  if (c_rise > open_at & c_next > c_rise & c_after > close_at)
+    let c_period = c_next - c_rise
+    let open_phase = 2 * (1 - (c_rise - open_at) / c_period)
+    let window_ns = (close_at - open_at) * 1e9
+    echo "open_phase = $&open_phase"
+    echo "window_ns = $&window_ns"
+
+    * Half periods of C in the window, from C's mean period over it: the
+    * code's value before it is counted
+    let c_periods = floor((c_after - c_rise) / c_period + 0.5)
+    let window_halves = 2 * (close_at - open_at) * c_periods / (c_after - c_rise)
+    echo "window_halves = $&window_halves"
+    meas tran rail_window avg v(xcore.vring) from=$&open_at to=$&close_at
+    let rail_window_mv = rail_window * 1000
+    echo "rail_window_mv = $&rail_window_mv"
+  end
+end
 rusage everything
 .endc
 .end

@@ -66,4 +66,5 @@ RCLR clr_drive clr_core 2k
 RARM arm_drive arm_core 2k
 
 .save v(xcore.vring) i(VSUP) i(VIBIAS) v(stop) v(clr_core) v(done_a) v(start_source) v(finished_a)
+.save v(xcore.c) v(xcore.xcounter.open_late_b) v(xcore.xcounter.closed_late_b)
 

@@ -85,7 +85,9 @@ plan for the drawn rings, the model and the control.
      - clr clears both synchroniser flops, the control acts on a rising edge
        of stop, and a 100-cycle timeout or en falling ends the conversion with
        error.
-     - tests/logic/tsense_ctrl_tb.sv
+     - tests/logic/tsense_ctrl_tb.sv; logic (logic_bench with start held
+       high, stop forced high through power-up, rst_n and en dropped and a
+       stopped ring around the model; logic_reset with stop high)
    * - DR10
      - At 20 core-minutes a conversion, the planned runs take 2 to 4 hours.
      - high
@@ -179,9 +181,11 @@ plan for the drawn rings, the model and the control.
      - Rings characterised on a forced rail miss the LDO's error, and the
        model's C phase would differ from the transistors'.
      - high
-     - The model's ring runs sit behind the LDO, and each model conversion
-       starts from the C phase of the matching transistor run.
-     - model_agreement (pending with the model)
+     - The model's ring runs sit behind the LDO at VREF and 5 mV either
+       side, and each model conversion starts from the C phase of the
+       matching transistor run, taken where the counter's opening latch
+       shuts, with C's measured duty.
+     - model (model_agreement)
    * - DR18
      - The plan did not state which ring times the window.
      - medium

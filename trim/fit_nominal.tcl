@@ -5,22 +5,12 @@ proc fail {message} {
     exit 1
 }
 
+source [file join [file dirname [file normalize [info script]]] run_logs.tcl]
+
 # ARGUMENTS
 
 set out [file join [file dirname [file normalize [info script]]] nominal.tcl]
-set logs {}
-for {set i 0} {$i < [llength $argv]} {incr i} {
-    set argument [lindex $argv $i]
-    if {$argument eq "-out"} {
-        incr i
-        if {$i >= [llength $argv]} {
-            fail "-out needs a file"
-        }
-        set out [lindex $argv $i]
-    } else {
-        lappend logs $argument
-    }
-}
+lassign [run_logs::arguments $argv $out] out logs
 if {[llength $logs] < 3} {
     puts stderr "usage: tclsh trim/fit_nominal.tcl ?-out FILE? RING_PAIR_RUN_LOG ... (at least three, one at tt)"
     exit 2
@@ -29,21 +19,6 @@ if {[llength $logs] < 3} {
 # RUNS
 # Each log is one ring_pair run under signoff, named by the process and the
 # passives' corner in its title. The typical run is tt with typical passives.
-
-proc value {log text name} {
-    set found [regexp -all -inline "(?n)^$name = (\\S+)\\s*\$" $text]
-    if {[llength $found] == 0} {
-        fail "$log has no $name"
-    }
-    if {[llength $found] > 2} {
-        fail "$log prints $name more than once"
-    }
-    set value [lindex $found 1]
-    if {![string is double -strict $value] || [catch {expr {abs($value) < Inf}} finite] || !$finite} {
-        fail "$log has a garbled $name: \"$value\""
-    }
-    return $value
-}
 
 set runs [dict create]
 foreach log $logs {
@@ -71,14 +46,14 @@ foreach log $logs {
     if {[dict exists $runs $corner]} {
         fail "two runs at $corner ($log and [dict get $runs $corner log])"
     }
-    set count_25 [value $log $text count_25]
-    set count_100 [value $log $text count_100]
+    set count_25 [run_logs::value $log $text count_25]
+    set count_100 [run_logs::value $log $text count_100]
     if {$count_25 <= 0 || $count_100 <= $count_25} {
         fail "$log: the count does not rise from 25 to 100 C ($count_25 to $count_100)"
     }
     dict set runs $corner [dict create log $log count_25 $count_25 count_100 $count_100 \
         q [expr {double($count_100) / $count_25}] \
-        c2 [expr {[value $log $text curvature_ppm_per_c] * 1e-6}]]
+        c2 [expr {[run_logs::value $log $text curvature_ppm_per_c] * 1e-6}]]
 }
 if {![dict exists $runs tt]} {
     fail "no run at tt among the logs"

@@ -207,4 +207,41 @@ test op-garbled {an unreadable case line fails} -body {
     measure::op_cases "OP_CASE supply=high temp=cold\n" 0.89 $op_failures
 } -returnCodes error -match glob -result {*unreadable case*}
 
+# CODES OF ONE CONVERSION
+# 530.3 half periods at a duty of 0.5 give 530 or 531. At 0.6 the edges lie
+# 1.2 and 0.8 apart, so 530.9 can also give 532 and 531.1 also 530.
+test codes-even-duty {half a period high gives floor(N) and one more} -body {
+    dict keys [measure::code_phases 530.3 0.5]
+} -result {530 531}
+
+test codes-skewed-above {a skewed duty adds a code above when N is just under a whole number} -body {
+    dict keys [measure::code_phases 530.9 0.6]
+} -result {530 531 532}
+
+test codes-skewed-below {a skewed duty adds a code below when N is just over a whole number} -body {
+    list [dict keys [measure::code_phases 531.1 0.6]] [dict keys [measure::code_phases 531.1 0.4]]
+} -result {{530 531 532} {530 531 532}}
+
+test codes-phases {each phase given counts its code} -body {
+    set wrong {}
+    dict for {code phase} [measure::code_phases 530.9 0.6] {
+        if {[measure::count $phase 530.9 0.6] != $code} {
+            lappend wrong $code
+        }
+    }
+    set wrong
+} -result {}
+
+test codes-count-known {a window just after a rise counts each edge once} -body {
+    list [measure::count 0.1 4.0 0.5] [measure::count 1.9 4.0 0.5] [measure::count 0.1 3.5 0.6]
+} -result {4 4 3}
+
+test codes-bad-duty {a duty outside 0 to 1 fails} -body {
+    measure::code_phases 530.0 1.0
+} -returnCodes error -match glob -result {*duty must be between 0 and 1*}
+
+test codes-garbled {a mean that is not a number fails} -body {
+    measure::code_phases 53x 0.5
+} -returnCodes error -match glob -result {*mean must be a number*}
+
 cleanupTests

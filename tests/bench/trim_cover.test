@@ -25,12 +25,17 @@ proc figures {output} {
     return $out
 }
 
-# Run log of five readings, each default replaced by any given
+# Run log of five readings, each default replaced by any given, and C's duty
+# at each temperature, 0.5 unless given
 proc readings {args} {
     set values [dict merge {m20 497.3 25 555.46 60 600.5 100 654.17 125 689.8} $args]
     set text ""
     dict for {name value} $values {
-        append text "raw_$name = $value\n"
+        if {[string match duty_* $name]} {
+            continue
+        }
+        set duty [expr {[dict exists $values duty_$name] ? [dict get $values duty_$name] : 0.5}]
+        append text "raw_$name = $value\nc_duty_$name = $duty\n"
     }
     return $text
 }
@@ -88,8 +93,23 @@ test worse-code "each temperature takes the worse of floor(raw) and one more" -b
         [dict get $high error_c_m20] [dict get $high error_c_60]
 } -result {3 1 2 1}
 
+# At a duty of 0.6 the edges of C lie 1.2 and 0.8 half periods apart, so
+# from 690.9 a conversion can count 690, 691 or 692, and 692 reads 127. At
+# 0.5 the same reading gives 690 or 691 alone (125 and 126).
+test duty-third-code "a duty away from 0.5 adds the third code that a conversion can count" -body {
+    set even [figures [lindex [post [readings 125 690.9]] 1]]
+    set skewed [figures [lindex [post [readings 125 690.9 duty_125 0.6]] 1]]
+    list [dict get $even error_c_125] [dict get $skewed error_c_125]
+} -result {1 2}
+
+test duty-missing "a log without C's duty at a checked temperature fails" -body {
+    lassign [post [string map {"c_duty_60 = 0.5" ""} [readings]]] status output
+    list $status [string match "*c_duty_60*" $output]
+} -result {1 1}
+
 test readings-order "the readings are found in any order in the log" -body {
     set text "raw_125 = 689.8\nraw_100 = 654.17\nnoise\nraw_60 = 600.5\nraw_25 = 555.46\nraw_m20 = 497.3\n"
+    append text "c_duty_60 = 0.5\nc_duty_m20 = 0.5\nc_duty_125 = 0.5\n"
     set got [figures [lindex [post $text] 1]]
     list [dict get $got r1] [dict get $got r2] [dict get $got trim_error_c]
 } -result {555.5 654.25 3}

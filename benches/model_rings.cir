@@ -1,0 +1,4 @@
+model_rings: LDO, both rings and their shifters at five temperatures, VREF as run.spice sets it
+.include run.spice
+.include ring_periods.spice
+.end

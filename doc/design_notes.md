@@ -686,10 +686,11 @@ sample's curvature follows it is answered below.
 Since commit 0d5ff03 trim_cover runs each sample at -20, 25, 60, 100 and
 125 C, trims it from its 25 and 100 C readings as above, and corrects the
 other three readings with tsense::correct, the integer arithmetic of the
-control. A single conversion counts floor(raw) or floor(raw) + 1, as the
-phase of C at the opening falls, and the post script takes the worse of the
-two codes at each temperature. Its worst over the three temperatures is
-trim_error_c, held to 2.5 C by the own row trim_mismatch_error.
+control. The post script took the worse of floor(raw) and floor(raw) + 1 at
+each temperature, which holds for a duty of 0.5; since C's duty was measured
+it takes every code that a phase can give (Model and control, below). Its
+worst over the three temperatures is trim_error_c, held to 2.5 C by the own
+row trim_mismatch_error.
 
 30 samples at tt (`signoff sim signoff/tsense.toml trim_cover --corner tt
 --samples 30 -j 3`, schematic, commit 0d5ff03, one run):
@@ -1044,3 +1045,102 @@ the two slow runs took 1.65 and 1.78 times its CPU time with nothing in the
 design changed, so the README's bench table names its run, and the margin of
 86 core-minutes is the figure to watch as the model and flow benches are
 added.
+
+## Model and control
+
+### The model's parameters and its bench
+
+model/tsense_model.sv reads its parameters from a file that
+benches/model_params.tcl writes from three runs of the rings on the LDO
+(benches/ring_periods.spice, the deck that trim_cover also includes) at VREF
+and 5 mV either side, each at -20, 25, 60, 100 and 125 C, and one run of the
+LDO's supply sensitivity (benches/ldo_supply.spice, shared with ldo_psr) at
+the same temperatures. Every parameter is the polynomial through its five
+points. The model bench (benches/model.tcl) makes its own file at its corner
+beside five whole-sensor conversions. `make model-params` writes
+model/params/tt.txt, slow_cold.txt and fast_hot.txt, which the logic bench
+and the trim procedure's test read, with the corner headers of
+benches/sensor.tcl. At tt the rail moves 0.998 mV per mV of VREF, ln T_W by
+-2.5 per V of rail and ln T_C by -3.8 per V, so a millivolt of rail moves the
+code by about 0.13 %, 0.7 LSB.
+
+### C's duty at the counter is 0.60, not 0.5
+
+The first model counted C's edges as if they were evenly spaced, from a
+phase at the opening measured as half of C's next whole period. One of the
+five transistor runs at tt then read a phase below zero (-0.15), because the half period after the opening was the longer of C's two. The
+ring runs measured C's duty at the level shifter's output, where the counter
+takes both edges, as 0.60 to 0.61 at tt. The model now carries the duty as a
+parameter (c_duty), takes the phase in half periods since C last rose (0 to
+2) and counts rises and falls apart. The whole-sensor deck measures that
+phase at the fall of the counter's opening latch enable (open_late_b), which
+is where the latch freezes C's level, and the closing at closed_late_b.
+
+Away from a duty of 0.5 a single conversion can count one code more than
+floor(raw) + 1, or one less than floor(raw), where raw is near a whole
+number: the count lies within 2 max(d, 1 - d) of raw, 1.2 LSB at tt. The
+trim_cover post script had judged the worse of floor(raw) and floor(raw) + 1;
+it now takes every code that some phase gives (measure::code_phases, with the
+duty that each sample's run prints), and the trim procedure's test converts
+at one phase for each such code.
+
+### The ring runs could not measure slow_cold
+
+benches/ring_periods.spice had only been run at tt, through trim_cover. At
+slow_cold and -20 C, T_C is about 5.4 ns, so the held-rail run of 60 ns ended
+before C's 16th rise, and 12 periods of C outran 8 of W (raw 370 against the
+deck's floor of 416). The held run now lasts 100 ns, and the periods on the
+LDO take 12 periods of C, or as many fewer as end inside W's span by the held
+run's periods (10 at slow_cold and -20 C). At tt nothing changes: trim_cover
+with two samples read every figure as before to 0.001 LSB.
+
+### A model bias of 0.2 LSB
+
+In the model bench at tt the transistor run prints its own count of half
+periods of C in the window (from C's mean period over it), which is the code
+before quantisation. The model's mean code reads 0.18 to 0.25 LSB (0.04 %)
+above it at all five temperatures: 479.509 against 479.325 at -20 C and
+653.423 against 653.199 at 125 C (`signoff sim signoff/tsense.toml model
+--corner tt`, working tree of this section). The rail in the whole sensor's
+window reads 890.25 to 890.46 mV, 0.6 to 1.0 mV below the ring runs' rail,
+which at 0.13 % a millivolt accounts for more than the bias, so some other
+difference offsets part of it. Trtol does not enter: the ring runs at trtol 20
+(the whole-sensor deck's) read within 0.03 LSB of trtol 7. The cause was not
+investigated further. With the stack fault below the bias was at most 0.07 LSB.
+Quantised codes differ by one where the bias crosses a code boundary, which
+happened at -20 and 25 C in that run, so model_agreement reads 1 LSB, at its
+limit; a difference of 2 would need a bias above one LSB.
+
+### The model's error after trim
+
+The model bench trims the model from four conversions at 25 C and four at
+100 C with drawn C phases, then converts 100 times at each 1 C step from -20
+to 125 C with those words on the product's control. The worst error was 2 C
+(at 117 C), within the specification's 2.5 C and over the 1.5 C stretch
+limit, which its own stretch row prints as missed. A single conversion
+carries up to 1.2 LSB of count quantisation (about 1 C at 0.83 C per LSB)
+and the output's rounding of 0.5 C, so a worst case of 2 C over 14,600
+conversions is what the quantisation alone allows; the five-temperature rows
+of the transfer bench read 1 C.
+
+### The model fault
+
+The planted model fault (tests/faults/ring_sense_stack_short.patch) draws the
+NMOS of every stack in ring_sense at 0.13 um. In a `signoff sim` run of the
+model bench on a patched copy at tt, W's period fell slightly with
+temperature (about -0.02 %/C), the code rose by only 20 LSB from 25 to 100 C,
+model_resolution read 5.56 C per LSB against 1.2, and the two-point trim
+refused the gain word 3840, so no error after trim was printed. The model
+still agreed with the transistors (error_lsb 1, bias at most 0.07 LSB), as it
+should: the fault moves the design, not the model's fidelity.
+
+### The logic fault shows only inside the control
+
+The planted logic fault (tests/faults/stop_sync_not_cleared.patch) leaves the
+stop synchroniser uncleared by clr. No conversion reads wrong under it,
+because the control takes no stop edge until three gated cycles after clr,
+when the faulty and the correct synchronisers hold the same values; removing
+only that wait also passed every port check. Each protection covers for the
+other. The logic bench therefore also checks, at every clr edge, that both
+synchroniser flops are cleared, as the sequence requires, and the fault
+fails it there (failures = 2, one at each clock).
