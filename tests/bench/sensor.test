@@ -100,4 +100,27 @@ test preload-failed-run {a rail load run that ngspice cannot read fails} -body {
     list $caught [string match {sensor: ngspice*rail_load.log*} $message]
 } -result {1 1}
 
+# BLOCK RUN FOLDERS
+test block-folder-includes "a block folder's run.spice holds the header, the cells, the kit's standard cells, the levels and the lines, in order" -body {
+    set folder [sensor::block_folder [sensor::setting] test_block {ldo ring_wires} {".param vref_run={vref+0.005}"}]
+    set lines [split [string trim [slurp [file join $folder run.spice]]] \n]
+    list [llength $lines] [regexp {header\.spice$} [lindex $lines 1]] [regexp {cells\.spice$} [lindex $lines 2]] \
+        [regexp {sg13g2_stdcell\.spice$} [lindex $lines 3]] [regexp {spice/ldo\.spice$} [lindex $lines 4]] \
+        [regexp {spice/ring_wires\.spice$} [lindex $lines 5]] [lindex $lines 6] \
+        [file exists [file join $folder .spiceinit]]
+} -result {7 1 1 1 1 1 {.param vref_run={vref+0.005}} 1}
+
+test block-folder-no-kit "a kit without its standard cells fails and writes no folder" -body {
+    set saved $env(PDK_ROOT)
+    set setting [sensor::setting]
+    set env(PDK_ROOT) [file join $work nokit]
+    try {
+        set caught [catch {sensor::block_folder $setting test_block_nokit {ldo}} message]
+    } finally {
+        set env(PDK_ROOT) $saved
+    }
+    list $caught [string match "*standard cells are missing*" $message] \
+        [file exists [file join [dict get $setting dir] test_block_nokit]]
+} -result {1 1 0}
+
 cleanupTests

@@ -27,7 +27,7 @@ The control corrects the code from the offset, gain and curvature trim words.
 
 ## Results
 
-Every figure in this section comes from the CI run of commit 0f12221 unless a
+Every figure in this section comes from the CI run of commit 1ad7be6 unless a
 paragraph names another run: .ci/run on a clean clone on all eight cores of
 the machine, empty HOME, with `signoff run` on signoff/rings.toml and
 signoff/tsense.toml inside it. Both rings are simulated from their drawn
@@ -58,10 +58,13 @@ went from 1.83 to 1.54 um to keep the count near its schematic value
 
 ### Whole sensor
 
-`signoff run signoff/tsense.toml` ended SIGNOFF OPEN: 32 of 39 rows passed,
-and the 7 that failed are all on the pending list (supply_current and six
-rows of parts not built yet); the planted fault was caught. The
-whole-sensor benches ran in the logic view of the counting chain.
+`signoff run signoff/tsense.toml` ended SIGNOFF OPEN: 37 of 41 rows passed,
+and the 4 that failed are all on the pending list (supply_current and the
+three rows of the OpenROAD flow, not built yet); the three planted faults
+were caught. The whole-sensor benches ran in the logic view of the counting
+chain. Every row figure equals that of the CI run of commit 0f12221 except
+trim_mismatch_error's samples, which now judge every code that a phase can
+give (Mismatch and noise, below).
 
 | row | limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
@@ -80,7 +83,9 @@ whole-sensor benches ran in the logic view of the counting chain.
 | ldo_startup (us) | at most 10 | 2.00 | 2.21 | 1.97 |
 | trim_offset_cover (steps of the offset word, worst of 30 samples) | at least 0 | 1842 | | |
 | trim_gain_cover (steps of the gain word, worst of 30 samples) | at least 0 | 812 | | |
-| model_agreement, logic and flow rows | | not built, pending | | |
+| model_agreement (LSB) | at most 1 | 1 | | |
+| logic_bench, logic_reset (failed checks, unknown outputs) | 0, 0 | 0, 0 | | |
+| flow_routing, flow_setup, flow_hold | | not built, pending | | |
 
 trim1_error_stretch is a stretch row, which gates nothing: the one-point trim
 keeps tt's gain word, and the count's slope moves by about 20 % with the MOS
@@ -106,6 +111,9 @@ The project's own rows, from the same report:
 | trim_mismatch_error (C, worst of 30 samples at -20, 60 and 125 C) | at most 2.5 | 2 | | |
 | untrimmed_raw_spread (mean -3 / +3 sigma of raw at 25 C, LSB) | 33 to 4095 | 475.1 / 588.3 | | |
 | untrimmed_span_spread (mean -3 / +3 sigma of the 25 to 100 C span, LSB) | 62.5 to 150 | 86.4 / 96.4 | | |
+| model_trim2_error (C, model over -20 to 125 C in 1 C steps) | at most 2.5 | 2 | | |
+| model_trim2_error_stretch (C, stretch) | at most 1.5 | 2, missed | | |
+| model_resolution (C/LSB, model's mean code in 1 C steps) | at most 1.2 | 0.903 | | |
 
 The counted ring is slower on its extracted netlist, so every count is about
 25 LSB lower than on the schematic rings at tt, and the slope is 7 to 9 %
@@ -130,6 +138,49 @@ sequence bench raised done 990 ns into each 2 us slot with raw 531 twice, and
 its conversion wholly on transistors read 531 with 51.6 uA of VDD plus IBIAS
 current (idd_core_ua, without the control).
 
+### Model and control
+
+The model bench builds the real-number model (model/tsense_model.sv) at tt
+from its own runs of the rings on the LDO and of the LDO's supply
+sensitivity, converts once at each of the five temperatures on the whole
+sensor, and converts on the model from each transistor run's own phase of C
+at the opening. Its figures in the run above:
+
+| temperature (C) | -20 | 25 | 60 | 100 | 125 |
+|---|---|---|---|---|---|
+| raw on transistors | 479 | 531 | 572 | 621 | 653 |
+| raw on the model | 480 | 530 | 572 | 621 | 653 |
+| C half periods in the window, transistors | 479.325 | 530.436 | 572.014 | 621.402 | 653.199 |
+| mean code of the model | 479.509 | 530.659 | 572.261 | 621.653 | 653.423 |
+
+The model reads 0.18 to 0.25 LSB high at every temperature, so the codes
+differ by one where that crosses a code boundary, at -20 and 25 C here, and
+model_agreement reads 1 LSB, at its limit (doc/design_notes.md, Model and
+control). Trimmed from four conversions at 25 C and four at 100 C (readings
+530.5 and 622.0, words offset 2000, gain 839, curve -156), the model read
+within 2 C over -20 to 125 C in 1 C steps with 100 drawn phases at each
+(worst at 117 C), within the specification's 2.5 C; the stretch limit of
+1.5 C is missed. With the planted fault (the stacks of ring_sense at
+minimum length) model_resolution read 5.56 C per LSB and the two-point trim
+refused its gain word.
+
+The logic bench runs tsense_ctrl around the model in Icarus at 50 and 25 MHz:
+126 conversions a clock at the five temperatures with nominal, corner, end-
+of-range and saturating trim words, each temp checked against the
+correction computed in the bench's own arithmetic, and the DR9 cases (start
+held high, stop forced high through power-up, rst_n and en dropped
+mid-window, a stopped ring). It made 1085 checks at each clock with no
+failure, and the reset test found no unknown output. The planted logic fault
+(the stop synchroniser left uncleared by clr) failed it with 2 failed checks.
+
+tests/trim/procedure.test, in the project's own tests of that run, trimmed
+the three corners and the 30 trim_cover samples on the model. The words that
+the two-point procedure recovered lay within 7.4 steps of the gain word and
+3.7 steps of the offset word that an exact linear fit of each instance's own
+transfer gives, against bounds of 18 to 33 and 8.8 to 8.9 steps from the
+readings' quantisation, and each instance read within 2 C over -20 to 125 C
+(2 C in 11 of the 33). No case is on its list of misses.
+
 ### Mismatch and noise
 
 trim_cover simulates the LDO, both rings and their shifters with the kit's
@@ -139,9 +190,10 @@ words by the product's two-point procedure, and the product's correction with
 those words turns the other three readings into temperatures. C's duty at
 the counter is about 0.6, so a single conversion counts within 1.2 LSB of
 raw, as the phase of C at the opening falls, and the worst of the codes that
-a phase can give is judged. In the run above the worst sample
-read 2 C (sample 15 at -20 C, the sample furthest from the mean), and the
-others 1 C. The worst sample left 1842 steps of the offset word, 812 of the
+a phase can give is judged. In the run above samples 2 (at -20 C) and 15
+(at -20 and 125 C, the sample furthest from the mean) read 2 C and the
+others 1 C; with the worse of two codes alone, as before that run, only
+sample 15 read 2 C. The worst sample left 1842 steps of the offset word, 812 of the
 gain word and 322 of the curve word to the ends of their ranges.
 
 The untrimmed spread is wide and almost all from the counted ring's minimum
@@ -178,8 +230,8 @@ between bridges), 16 of them the rings' layout dummies, which the extraction
 keeps with every terminal on one rail. `make cost`, 1 us of the deck of
 commit 0f12221 at trap, 50 ps cap, reltol 1e-3 and trtol 20, four runs side
 by side on the 8-core machine otherwise idle, one run each, after the CI run
-below, against the same target's run of commit 0e2e19f on the schematic
-rings:
+of that commit, against the same target's run of commit 0e2e19f on the
+schematic rings:
 
 | corner | view | accepted points | CPU (s) | commit 0e2e19f: points, CPU (s) |
 |---|---|---|---|---|
@@ -191,39 +243,42 @@ rings:
 The drawn rings left the points per microsecond almost as they were. The
 CPU time per point moves with the machine from day to day by more than the
 drawing moved it: two earlier CI runs of the drawn rings, on a day when
-tff_toggle alone (which simulates no ring) took 2.3 core-minutes against 1.3
-in the run below, took 286.7 and 310.1 core-minutes with the same row
+tff_toggle alone (which simulates no ring) took 2.3 core-minutes against 1.2
+to 1.3 in the run below, took 286.7 and 310.1 core-minutes with the same row
 figures (doc/design_notes.md). Each run with a settled start is preceded by
 benches/rail_load.cir, 5 to 10 s of one core, which measures the load that
 the rail carries until en.
 
-The CI run of commit 0f12221 took 173.8 core-minutes (10325 s user and
-102 s system) and 26.7 minutes of wall time on all eight cores, within the
+The CI run of commit 1ad7be6 took 210.0 core-minutes (12469 s user and
+130 s system) and 33.8 minutes of wall time on all eight cores, within the
 budget of 260 core-minutes and 45 minutes. Each bench's ngspice CPU time and
 wall time in that run, sampled every 2 s by .ci/bench_cpu.sh, so that a run
 of a few seconds reads up to 2 s short:
 
 | bench | tt core-min / wall-min | slow_cold | fast_hot |
 |---|---|---|---|
-| transfer (5 processes) | 20.4 / 18.1 | 18.8 / 7.5 | 20.3 / 10.7 |
-| supply (4 processes) | 6.0 / 3.5 | 7.0 / 13.4 | 7.4 / 16.5 |
-| view_check (2 processes, one on transistors) | 7.9 / 7.8 | 7.9 / 7.6 | 8.3 / 7.7 |
-| ripple (6 processes and the noise estimate) | 13.8 / 18.3 | | |
-| sequence (2 processes, one on transistors) | 14.7 / 15.6 | | |
-| trim_cover (30 samples at five temperatures, one process each) | about 9 / 0.2 to 0.3 each | | |
-| counter_parity (2 processes) | 2.5 / 2.0 | 3.3 / 2.7 | 2.1 / 1.7 |
-| ldo_start | 1.5 / 1.4 | 0.9 / 0.8 | 2.0 / 2.0 |
-| tff_toggle | 1.3 / 1.4 | 1.2 / 1.2 | 1.3 / 1.3 |
+| transfer (5 processes) | 21.1 / 8.7 | 21.2 / 8.4 | 20.5 / 21.6 |
+| supply (4 processes) | 7.5 / 11.5 | 7.5 / 15.1 | 7.3 / 6.9 |
+| view_check (2 processes, one on transistors) | 8.0 / 9.2 | 8.0 / 9.7 | 8.5 / 11.1 |
+| ripple (6 processes and the noise estimate) | 14.4 / 11.4 | | |
+| sequence (2 processes, one on transistors) | 14.3 / 21.5 | | |
+| model (5 conversions, 4 ring and LDO runs) | 12.8 / 6.7 | | |
+| fault ring_sense_stack_short (model) | 12.8 / 2.6 | | |
+| trim_cover (30 samples at five temperatures, one process each) | 11.9 in all / 0.3 to 0.4 each | | |
+| counter_parity (2 processes) | 2.5 / 1.9 | 3.1 / 2.4 | 2.0 / 1.5 |
+| ldo_start | 1.4 / 1.4 | 0.9 / 0.9 | 2.0 / 2.0 |
+| tff_toggle | 1.2 / 1.2 | 1.2 / 1.2 | 1.3 / 1.3 |
 | ring_pair (tsense.toml) | 0.9 / 0.9 | 0.9 / 0.9 | 1.0 / 1.0 |
-| ring_pair (rings.toml) | 1.0 / 0.9 | 0.9 / 0.9 | 1.1 / 1.1 |
-| op_sweep | 0.9 / 0.8 | 0.9 / 0.9 | 1.0 / 0.9 |
-| ldo_loop | 0.5 / 0.5 | 0.4 / 0.4 | 0.5 / 0.5 |
-| ldo_psr | 0.4 / 0.3 | 0.3 / 0.3 | 0.3 / 0.3 |
-| fault ldo_miller_to_vss (ldo_loop) | 0.4 / 0.4 | 0.4 / 0.4 | 0.4 / 0.4 |
+| ring_pair (rings.toml) | 0.9 / 0.9 | 0.9 / 0.8 | 1.0 / 0.9 |
+| op_sweep | 0.9 / 0.9 | 0.9 / 0.9 | 1.0 / 1.0 |
+| ldo_loop | 0.5 / 0.5 | 0.5 / 0.5 | 0.5 / 0.5 |
+| ldo_psr | 0.3 / 0.3 | 0.3 / 0.2 | 0.3 / 0.2 |
+| fault ldo_miller_to_vss (ldo_loop) | 0.5 / 0.6 | 0.5 / 0.6 | 0.5 / 0.5 |
 
-All ngspice processes together took 170.0 core-minutes; the rest of the run
-(Icarus builds, xschem, Magic, KLayout's DRC, the project's own tests) took
-about 4.
+All ngspice processes together took 203.5 core-minutes; the rest of the run
+(Icarus builds and the logic bench, xschem, Magic, KLayout's DRC, the
+project's own tests) took about 6.5. The model bench and its fault added
+25.6 core-minutes, the logic bench and its fault a few seconds.
 
 ## Ports
 

@@ -1100,8 +1100,8 @@ In the model bench at tt the transistor run prints its own count of half
 periods of C in the window (from C's mean period over it), which is the code
 before quantisation. The model's mean code reads 0.18 to 0.25 LSB (0.04 %)
 above it at all five temperatures: 479.509 against 479.325 at -20 C and
-653.423 against 653.199 at 125 C (`signoff sim signoff/tsense.toml model
---corner tt`, working tree of this section). The rail in the whole sensor's
+653.423 against 653.199 at 125 C (CI run of commit 1ad7be6, and the same
+figures in a `signoff sim` run of the model bench before it). The rail in the whole sensor's
 window reads 890.25 to 890.46 mV, 0.6 to 1.0 mV below the ring runs' rail,
 which at 0.13 % a millivolt accounts for more than the bias, so some other
 difference offsets part of it. Trtol does not enter: the ring runs at trtol 20
@@ -1115,8 +1115,8 @@ limit; a difference of 2 would need a bias above one LSB.
 
 The model bench trims the model from four conversions at 25 C and four at
 100 C with drawn C phases, then converts 100 times at each 1 C step from -20
-to 125 C with those words on the product's control. The worst error was 2 C
-(at 117 C), within the specification's 2.5 C and over the 1.5 C stretch
+to 125 C with those words on the product's control. In the CI run of commit
+1ad7be6 the worst error was 2 C (at 117 C), within the specification's 2.5 C and over the 1.5 C stretch
 limit, which its own stretch row prints as missed. A single conversion
 carries up to 1.2 LSB of count quantisation (about 1 C at 0.83 C per LSB)
 and the output's rounding of 0.5 C, so a worst case of 2 C over 14,600
@@ -1126,11 +1126,13 @@ of the transfer bench read 1 C.
 ### The model fault
 
 The planted model fault (tests/faults/ring_sense_stack_short.patch) draws the
-NMOS of every stack in ring_sense at 0.13 um. In a `signoff sim` run of the
-model bench on a patched copy at tt, W's period fell slightly with
-temperature (about -0.02 %/C), the code rose by only 20 LSB from 25 to 100 C,
-model_resolution read 5.56 C per LSB against 1.2, and the two-point trim
-refused the gain word 3840, so no error after trim was printed. The model
+NMOS of every stack in ring_sense at 0.13 um. In a ring_pair run on a
+patched copy at tt, W's period fell slightly with temperature (about
+-0.02 %/C). In the fault's run of the model bench in the CI run of commit
+1ad7be6 (and in a `signoff sim` run on a patched copy before it), the code
+rose by only 20 LSB from 25 to 100 C, model_resolution read 5.56 C per LSB
+against 1.2, and the two-point trim refused the gain word 3840, so no error
+after trim was printed. The model
 still agreed with the transistors (error_lsb 1, bias at most 0.07 LSB), as it
 should: the fault moves the design, not the model's fidelity.
 
@@ -1143,4 +1145,15 @@ when the faulty and the correct synchronisers hold the same values; removing
 only that wait also passed every port check. Each protection covers for the
 other. The logic bench therefore also checks, at every clr edge, that both
 synchroniser flops are cleared, as the sequence requires, and the fault
-fails it there (failures = 2, one at each clock).
+fails it there (failures = 2, one at each clock, in the CI run of commit
+1ad7be6).
+
+### The model's cost in CI
+
+The model bench took 12.8 core-minutes in the CI run of commit 1ad7be6, and
+its fault, which reruns it whole on the patched rings, as much again. Nearly
+all of it is the five whole-sensor conversions (about 2 us each in the logic
+view); the ring and LDO runs take under 2 core-minutes, and the model's fine
+sweep of 14,600 conversions in Icarus about 40 s of one core. The whole run
+took 210.0 core-minutes and 33.8 minutes of wall time, against 173.8 and 26.7
+for commit 0f12221, within the budget of 260 and 45.
