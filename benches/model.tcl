@@ -3,6 +3,7 @@
 set here [file dirname [file normalize [info script]]]
 source [file join $here sensor.tcl]
 source [file join $here model_params.tcl]
+source [file join $here measure.tcl]
 source [file join $here .. trim trim.tcl]
 
 namespace eval model {
@@ -23,37 +24,54 @@ proc model::fail {message} {
 # for each plan line, expected being the model's mean code there.
 proc model::compile {dir} {
     variable root
+    foreach tool {iverilog vvp} {
+        if {[auto_execok $tool] eq ""} {
+            error "model::compile: $tool is not on the path"
+        }
+    }
     set image [file join $dir model_tb.vvp]
     set sources [list [file join $root rtl tsense_ctrl.sv] [file join $root model tsense_model.sv] \
         [file join $root benches model_tb.sv]]
+    foreach source $sources {
+        if {![file isfile $source]} {
+            error "model::compile: no source $source"
+        }
+    }
     if {[catch {exec iverilog -g2012 -Wall -o $image {*}$sources 2>@1} message]} {
-        fail "the model bench does not compile: $message"
+        error "model::compile: model_tb does not compile: $message"
     }
     return $image
 }
 
-proc model::run {image params name plan {words {}}} {
-    set dir [file dirname $image]
-    set plan_path [file join $dir $name.plan]
+# Runs the image on a plan in a folder of its own, with any further
+# plusargs (trim words, the model's seed), and returns the plan's points.
+proc model::run {image params folder plan args} {
+    file mkdir $folder
+    set plan_path [file join $folder run.plan]
     set file [open $plan_path w]
     puts -nonewline $file [join $plan \n]\n
     close $file
 
-    set arguments [list +model_params=$params +plan=$plan_path]
-    dict for {word value} $words {
-        lappend arguments +trim_$word=$value
-    }
-    set log [file join $dir $name.log]
-    if {[catch {exec vvp -n $image {*}$arguments > $log 2>@1}]} {
-        fail "the model run $name failed, see $log"
+    set log [file join $folder run.log]
+    if {[catch {exec vvp -n $image +model_params=$params +plan=$plan_path {*}$args > $log 2>@1}]} {
+        error "the model run in $folder failed, see $log"
     }
     set file [open $log]
     set text [read $file]
     close $file
     if {[catch {points $text $plan} points]} {
-        fail "the model run $name: $points, see $log"
+        error "the model run in $folder: $points, see $log"
     }
     return $points
+}
+
+# Trim words as the image's plusargs
+proc model::word_arguments {words} {
+    set out {}
+    dict for {word value} $words {
+        lappend out +trim_$word=$value
+    }
+    return $out
 }
 
 # The report of a model run against its plan
@@ -92,10 +110,6 @@ proc model::points {text plan} {
         }
     }
     return $points
-}
-
-proc model::mean {values} {
-    return [expr {[tcl::mathop::+ {*}$values] / double([llength $values])}]
 }
 
 # FIGURES
@@ -185,7 +199,9 @@ proc model::main {} {
     # AGREEMENT
     # Each model conversion starts from the C phase of the transistor run at
     # the same temperature.
-    set image [compile $dir]
+    if {[catch {compile $dir} image]} {
+        fail $image
+    }
     set plan {}
     dict for {temp phase} $phases_read {
         if {!($phase > 0 && $phase <= 2)} {
@@ -194,7 +210,10 @@ proc model::main {} {
         lappend plan [list $temp [format %.6f [expr {min($phase, 1.999999)}]] 1]
     }
     set models [dict create]
-    foreach point [run $image $params agreement $plan] line $plan {
+    if {[catch {run $image $params [file join $dir model_agreement] $plan} points]} {
+        fail $points
+    }
+    foreach point $points line $plan {
         lassign $line temp phase
         lassign $point - expected raws
         dict set models $temp [lindex $raws 0]
@@ -208,9 +227,12 @@ proc model::main {} {
     # Two-point trim from four conversions at 25 and 100 C, then every 1 C
     # step with drawn phases, each temp from the product's control with
     # those words.
-    set trim [run $image $params trim [list [list 25 -1 $readings] [list 100 -1 $readings]]]
-    set r1 [mean [lindex $trim 0 2]]
-    set r2 [mean [lindex $trim 1 2]]
+    if {[catch {run $image $params [file join $dir model_trim] \
+            [list [list 25 -1 $readings] [list 100 -1 $readings]]} trim]} {
+        fail $trim
+    }
+    set r1 [measure::mean [lindex $trim 0 2]]
+    set r2 [measure::mean [lindex $trim 1 2]]
     puts "trim readings: r1 = $r1, r2 = $r2"
     if {[catch {tsense::trim2 $r1 $r2} words]} {
         puts "model: two-point trim on the model failed, so no error after trim: $words"
@@ -225,7 +247,8 @@ proc model::main {} {
     for {set temp $low} {$temp <= $high} {incr temp} {
         lappend plan [list $temp -1 $phases]
     }
-    if {[catch {sweep_figures [run $image $params sweep $plan $words]} figures]} {
+    if {[catch {sweep_figures [run $image $params [file join $dir model_sweep] $plan \
+            {*}[word_arguments $words]]} figures]} {
         fail $figures
     }
     lassign $figures worst worst_at coarsest

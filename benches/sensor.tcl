@@ -71,29 +71,45 @@ proc sensor::setting {} {
     set dir [file join $root build convert $corner]
     file mkdir $dir
     set models $env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models
-    set header [file join $dir header.spice]
-    set file [open $header w]
+    set vref 0.89
+    set text ""
     foreach part {MOSlv MOShv RES CAP HBT DIO} section $sections {
-        puts $file ".lib $models/corner$part.lib $section"
+        append text ".lib $models/corner$part.lib $section\n"
     }
-    puts $file ".option seed=1 method=gear reltol=1e-4\n.temp $temp\n.param vdd=$vdd\n.param vref=0.89\n.param ibias=2e-06"
-    close $file
+    append text ".option seed=1 method=gear reltol=1e-4\n.temp $temp\n.param vdd=$vdd\n.param vref=$vref\n.param ibias=2e-06\n"
+    set header [file join $dir header.spice]
+    write_changed $header $text
 
-    set netlist [file join $dir cells.spice]
-    set file [open $netlist w]
+    set text ""
     foreach cell {ring_ref ring_sense lvl_shift tff ota5t ldo_pass} {
         set path [sensor::cell_path $cell]
         if {![file exists $path]} {
-            close $file
             error "sensor: $path is missing; run make netlists extracted"
         }
         set part [open $path]
-        puts $file [read $part]
+        append text [read $part] \n
         close $part
     }
-    close $file
+    set netlist [file join $dir cells.spice]
+    write_changed $netlist $text
     return [dict create header $header netlist $netlist dir $dir temp $temp corner $corner \
-        vdd $vdd vref 0.89]
+        vdd $vdd vref $vref]
+}
+
+# A file that runs already started may be reading is left alone when its
+# text is the same.
+proc sensor::write_changed {path text} {
+    if {[file exists $path]} {
+        set file [open $path]
+        set old [read $file]
+        close $file
+        if {$old eq $text} {
+            return
+        }
+    }
+    set file [open $path w]
+    puts -nonewline $file $text
+    close $file
 }
 
 # CONTROL IMAGE

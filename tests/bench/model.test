@@ -141,4 +141,28 @@ test sweep-falling "a code that does not rise gives Inf" -body {
     lindex [model::sweep_figures $points] 2
 } -result Inf
 
+# BUILD
+test compile-no-icarus "a machine without Icarus fails the build" -body {
+    set saved $env(PATH)
+    set env(PATH) [file join $root build tests no_tools]
+    array unset ::auto_execs
+    try {
+        catch {model::compile [file join $root build tests]} message
+    } finally {
+        set env(PATH) $saved
+        array unset ::auto_execs
+    }
+    set message
+} -result {model::compile: iverilog is not on the path}
+
+test run-failed "a run that vvp cannot make fails and names its log" -body {
+    set folder [file join $root build tests model_run]
+    catch {model::run [file join $folder none.vvp] none.txt $folder {{25 -1 1}}} message
+    string match "the model run in $folder failed, see *run.log" $message
+} -result 1
+
+test word-arguments "trim words become the image's plusargs" -body {
+    model::word_arguments {gain 839 offset 2000 curve -156}
+} -result {+trim_gain=839 +trim_offset=2000 +trim_curve=-156}
+
 cleanupTests

@@ -123,4 +123,14 @@ test block-folder-no-kit "a kit without its standard cells fails and writes no f
         [file exists [file join [dict get $setting dir] test_block_nokit]]
 } -result {1 1 0}
 
+# HEADER OF A RUN OUTSIDE SIGNOFF
+test setting-unchanged "a second setting leaves the header and the cells that runs may be reading untouched" -body {
+    set setting [sensor::setting]
+    foreach key {header netlist} {
+        file mtime [dict get $setting $key] 1000
+    }
+    set again [sensor::setting]
+    list [file mtime [dict get $again header]] [file mtime [dict get $again netlist]]
+} -result {1000 1000}
+
 cleanupTests

@@ -9,8 +9,6 @@ source [file join $root benches model.tcl]
 namespace eval trim_procedure {
     variable root $::root
     variable work [file join $root build tests trim_procedure]
-    variable sources [list [file join $root rtl tsense_ctrl.sv] [file join $root model tsense_model.sv] \
-        [file join $root benches model_tb.sv]]
     variable corners {tt slow_cold fast_hot}
     variable instances_file [file join $root tests cases trim_instances.txt]
     variable misses_file [file join $root tests cases trim_procedure_misses.txt]
@@ -256,17 +254,16 @@ proc trim_procedure::mean_code {parameters t} {
     return [expr {256.0 * exp($log_tw) / exp($log_tc)}]
 }
 
-# C rises at even phases (half periods) and falls 2 c_duty later.
-proc trim_procedure::fall_phase {parameters t} {
-    expr {2 * [polynomial [dict get $parameters temp_c] [dict get $parameters c_duty] $t]}
+# C's duty: it rises at even phases (half periods) and falls 2 c_duty later.
+proc trim_procedure::duty {parameters t} {
+    polynomial [dict get $parameters temp_c] [dict get $parameters c_duty] $t
 }
 
 # COUNTS
 # benches/measure.tcl counts C's edges in a window from its opening phase.
 # Within 1e-8 of an edge, where the printed phase cannot decide, either
 # neighbouring count is taken.
-proc trim_procedure::code_expected {code phase mean fall} {
-    set duty [expr {$fall / 2.0}]
+proc trim_procedure::code_expected {code phase mean duty} {
     expr {$code == [measure::count [expr {$phase - 1e-8}] $mean $duty]
         || $code == [measure::count [expr {$phase + 1e-8}] $mean $duty]}
 }
@@ -274,50 +271,22 @@ proc trim_procedure::code_expected {code phase mean fall} {
 # TESTBENCH
 
 proc trim_procedure::build {} {
-    variable sources
     variable work
     variable testbench
-    foreach tool {iverilog vvp} {
-        if {[auto_execok $tool] eq ""} {
-            error "$tool is not on the path"
-        }
-    }
-    foreach source $sources {
-        if {![file isfile $source]} {
-            error "no source $source"
-        }
-    }
-    set image [file join $work model_tb.vvp]
-    if {[catch {exec iverilog -g2012 -Wall -o $image {*}$sources 2>@1} output]} {
-        error "the testbench does not compile: $output"
-    }
-    set testbench $image
-    return $output
+    set testbench [model::compile $work]
 }
 
 # Runs the testbench on a plan (lines of temperature, C phase and
-# conversions, benches/model_tb.sv) in a folder of its own, and returns each
-# conversion as {temperature phase raw temp}. model::points refuses a report
-# that does not follow the plan.
+# conversions, benches/model_tb.sv) by model::run, which refuses a report
+# that does not follow the plan, and returns each conversion as
+# {temperature phase raw temp}.
 proc trim_procedure::simulate {folder parameters_path plan args} {
     variable testbench
     if {$testbench eq ""} {
         error "the testbench was not built"
     }
-    file mkdir $folder
-    set plan_path [file join $folder run.plan]
-    set file [open $plan_path w]
-    puts -nonewline $file [join $plan \n]\n
-    close $file
-    set log [file join $folder vvp.log]
-    set command [list vvp -n $testbench +model_params=$parameters_path +plan=$plan_path {*}$args]
-    set status [catch {exec {*}$command > $log 2>@1} message]
-    set text [join [read_lines $log] \n]
-    if {$status} {
-        error "vvp failed in $folder ($message): [string trim $text]"
-    }
     set records {}
-    foreach point [model::points $text $plan] {
+    foreach point [model::run $testbench $parameters_path $folder $plan {*}$args] {
         lassign $point temp - raws temps phases
         foreach raw $raws reading $temps phase $phases {
             lappend records [list [expr {round($temp)}] $phase $raw $reading]
@@ -369,10 +338,10 @@ proc trim_procedure::evaluate {name parameters_path seed} {
     # 102400 / G, so the word lies within
     # b_offset = 0.5 + 4 a(25) + 102400 b_gain / (G (G - b_gain)) steps of the
     # exact offset.
-    set fall_25 [fall_phase $parameters 25]
-    set fall_100 [fall_phase $parameters 100]
-    set reach_25 [expr {max($fall_25, 2 - $fall_25)}]
-    set reach_span [expr {$reach_25 + max($fall_100, 2 - $fall_100)}]
+    set duty_25 [duty $parameters 25]
+    set duty_100 [duty $parameters 100]
+    set reach_25 [expr {2 * max($duty_25, 1 - $duty_25)}]
+    set reach_span [expr {$reach_25 + 2 * max($duty_100, 1 - $duty_100)}]
     set gain_bound [expr {0.5 + 76800 * $reach_span / ($span * ($span - $reach_span))}]
     set offset_bound [expr {0.5 + 4 * $reach_25
         + 102400 * $gain_bound / ($gain_exact * ($gain_exact - $gain_bound))}]
@@ -393,7 +362,7 @@ proc trim_procedure::evaluate {name parameters_path seed} {
             error "reading [expr {$index + 1}] is at $temp C, $wanted C expected"
         }
         dict incr sums $temp $raw
-        if {![code_expected $raw $phase [mean_code $parameters $temp] [fall_phase $parameters $temp]]} {
+        if {![code_expected $raw $phase [mean_code $parameters $temp] [duty $parameters $temp]]} {
             lappend wrong_codes "$raw at $temp C, phase $phase"
         }
     }
@@ -429,15 +398,12 @@ proc trim_procedure::evaluate {name parameters_path seed} {
     set sweep [list]
     set plan [list]
     for {set t $sweep_low} {$t <= $sweep_high} {incr t} {
-        set duty [expr {[fall_phase $parameters $t] / 2.0}]
-        foreach phase [dict values [measure::code_phases [mean_code $parameters $t] $duty]] {
+        foreach phase [dict values [measure::code_phases [mean_code $parameters $t] [duty $parameters $t]]] {
             lappend sweep $t $phase
             lappend plan [list $t [format %.9f $phase] 1]
         }
     }
-    set records [simulate [file join $folder sweep] $parameters_path $plan \
-        +trim_offset=[dict get $words offset] +trim_gain=[dict get $words gain] \
-        +trim_curve=[dict get $words curve]]
+    set records [simulate [file join $folder sweep] $parameters_path $plan {*}[model::word_arguments $words]]
     set worst 0
     set worst_at {}
     set wrong_corrections {}
@@ -446,7 +412,7 @@ proc trim_procedure::evaluate {name parameters_path seed} {
         if {$temp != $t || abs($phase - $phase_given) > 1e-9} {
             error "sweep record \"$record\" where $t C at phase $phase_given was given"
         }
-        if {![code_expected $raw $phase [mean_code $parameters $temp] [fall_phase $parameters $temp]]} {
+        if {![code_expected $raw $phase [mean_code $parameters $temp] [duty $parameters $temp]]} {
             lappend wrong_codes "$raw at $temp C, phase $phase"
         }
         set corrected [tsense::correct $raw [dict get $words offset] [dict get $words gain] [dict get $words curve]]
