@@ -10,9 +10,9 @@ NETLISTS := $(patsubst cells/%.sch,$(BUILD)/netlist/%.spice,$(CELLS))
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists rtl layout extracted layout-picture convert cost nominal model-params trim-instances accuracy crossings pictures picture-tools rules test own-tests signoff clean
+.PHONY: all netlists rtl flow layout extracted layout-picture convert convert-words cost nominal model-params trim-instances accuracy crossings pictures picture-tools curves curve-tools rules test own-tests signoff clean
 
-all: netlists rtl layout
+all: netlists rtl layout flow
 
 # NETLISTS
 # xschem writes the top level as a comment, so it is made a .subckt here.
@@ -63,6 +63,17 @@ layout-picture: $(PAIR) | picture-tools
 	    -colors 16 -define png:exclude-chunks=date,time \
 	    -set comment "made by make layout-picture from layout/rings.tcl" PNG8:doc/rings_layout.png
 
+# CURVES
+# The datasheet's curves from FROM/build/signoff/tsense/spec, read with that
+# folder's own trim/correct.tcl. Not run by CI.
+FROM ?= .
+curve-tools:
+	@command -v gnuplot >/dev/null || { apt-get update && \
+	    DEBIAN_FRONTEND=noninteractive apt-get install -y gnuplot-nox; }
+
+curves: | curve-tools
+	tclsh doc/curves.tcl -from $(FROM)
+
 # LAYOUT
 # Magic draws both rings from the kit's device generators, in batch mode,
 # and the pair cell for the picture.
@@ -96,12 +107,25 @@ $(BUILD)/rtl/tsense_ctrl.vvp: rtl/tsense_ctrl.sv $(wildcard rtl/tsense_ctrl_cosi
 
 rtl: $(BUILD)/rtl/tsense_ctrl.vvp
 
+# CONTROL THROUGH THE STOCK FLOW
+# Routes tsense_ctrl with ORFS in build/flow, or leaves the routed design as
+# it is when it is newer than the RTL and the flow's files. The sequence
+# bench takes the control's current from it, and the flow bench its figures.
+flow:
+	bash flow/run.sh
+
 # ONE CONVERSION
 # tt and 25 C in the logic view, run in build/convert. VIEW=transistor puts
-# the window and counter wholly on transistors.
+# the window and counter wholly on transistors. TRIM="GAIN OFFSET CURVE"
+# gives a part's own trim words, the nominal words otherwise. The words are
+# read before anything is built.
 VIEW ?= logic
-convert: netlists rtl extracted
-	tclsh benches/convert.tcl $(VIEW)
+TRIM ?=
+convert-words:
+	@tclsh benches/convert.tcl -check -view '$(VIEW)' -trim '$(TRIM)'
+
+convert: convert-words netlists rtl extracted
+	tclsh benches/convert.tcl -view '$(VIEW)' -trim '$(TRIM)'
 
 # COST OF THE WHOLE SENSOR
 # 1 us at tt and slow_cold in each view, four runs side by side, for the
@@ -162,7 +186,7 @@ rules: $(LAYOUTS)
 own-tests: netlists rtl extracted
 	bash tests/run_tests.sh
 
-signoff: netlists rtl layout
+signoff: netlists rtl layout flow
 	@for config in $(CONFIGS); do \
 	    echo "== signoff run $$config"; \
 	    signoff run $$config || exit 1; \

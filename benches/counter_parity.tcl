@@ -139,7 +139,7 @@ proc finish {view run} {
         fail "ngspice left no log for the $view view"
     }
     set text [string map [list \r \n] [slurp $log]]
-    foreach pattern {{(?n)^\s*Error\b.*$} {(?n)^.*[Tt]imestep too small.*$} {(?n)^.*simulation\(s\) aborted.*$}} {
+    foreach pattern {{(?n)^\s*Error\y.*$} {(?n)^.*[Tt]imestep too small.*$} {(?n)^.*simulation\(s\) aborted.*$}} {
         if {[regexp $pattern $text line]} {
             fail "ngspice failed on the $view view: [string trim $line] (log $log)"
         }

@@ -54,6 +54,10 @@ VIR inj_run 0 dc 0 ac 1
 
 .control
 set num_threads=1
+* Loop gain of each case and temperature in loop_CASE_TEMP.txt of the run
+* folder, for doc/curves.tcl
+set wr_vecnames
+set wr_singlescale
 let pm = vector(4)
 let ugf = vector(4)
 let a0 = vector(4)
@@ -95,6 +99,7 @@ foreach t -20 125
     let lg = -v(rail_$case) / v(inp_$case)
     let lg_db = db(lg)
     let lg_ph = 180 / pi * cph(lg)
+    wrdata loop_{$case}_{$t}.txt lg_db lg_ph
     let f0 = -1
     let ph0 = 1
     let f180 = -1

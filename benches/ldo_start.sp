@@ -80,6 +80,23 @@ echo "settle_us = $&settle_pct"
 echo "settle_1mv_us = $&settle_mv"
 echo "rail_final_mv = $&rail_mv"
 echo "gate_min_v = $&gate_min"
+
+* RAIL FOR THE DATASHEET
+* 276 points 20 ns apart in rail.txt of the run folder, for doc/curves.tcl
+linearize v(vring)
+let stride = floor((length(time) - 1) / 275)
+let t_curve = vector(276)
+let v_curve = vector(276)
+let k = 0
+while k < 276
+  let t_curve[k] = time[k * stride]
+  let v_curve[k] = v(vring)[k * stride]
+  let k = k + 1
+end
+setscale v_curve t_curve
+set wr_vecnames
+set wr_singlescale
+wrdata rail.txt v_curve
 .endc
 
 .end

@@ -200,42 +200,64 @@ module logic_tb;
     end
 
     // EXPECTED TEMP
-    // Real arithmetic on t = (4 raw - trim_offset) trim_gain / 4096, which is
-    // exact in double precision. The product truncates t to 1/256 C before its
-    // curvature term and floors the term twice, which moves its sum by less
-    // than 0.0052 C (c2 at most 2^-9 per C and t within 256 C), so only a sum
-    // within 1/128 C of a rounding step may round either way. With a zero
-    // curve word the sum is exact and rounds half up. A reading outside -256
-    // to 256 C saturates in its own direction before the curvature term,
-    // which would fold it back.
+    // The control's integer cuts, written out here with divisions that floor:
+    // the product (4 raw - trim_offset) trim_gain is t * 4096, the sum keeps t
+    // to 1/128 C, u = (t - 25)(t - 100) = t (t - 125) + 2500 takes t to 1/64 C
+    // and t - 125 rounded to 1/4 C and is rounded to 16 C^2, and the sum is
+    // rounded half up in steps of 2^-14 C. A reading outside -256 to 256 C
+    // saturates in its own direction before the curvature term, which would
+    // fold it back. The cut result must also round the exact real formula,
+    // to within CUT_LIMIT before rounding when the curve word is not zero
+    // and exactly when it is.
+
+    localparam real CUT_LIMIT = 0.1;
+
+    function automatic longint floor_div(input longint numerator, input longint denominator);
+        longint quotient;
+        quotient = numerator / denominator;
+        if (quotient * denominator > numerator)
+            quotient--;
+        return quotient;
+    endfunction
+
+    function automatic int clamp(input longint value);
+        return (value > 255) ? 255 : (value < -256) ? -256 : int'(value);
+    endfunction
 
     task automatic expected_temp(input logic [12:0] code, input int offset, input int gain, input int curve,
-                                 output int low, output int high);
+                                 output int cut, output int low, output int high);
+        longint product;
+        longint reading;
+        longint fine;
+        longint coarse;
+        longint square;
         real t;
-        real sum;
+        real exact;
         real margin;
         if (code[12]) begin
+            cut = 255;
             low = 255;
             high = 255;
             return;
         end
-        t = (4.0 * code - offset) * gain / 4096.0;
-        if (t >= 256.0) begin
-            low = 255;
-            high = 255;
+        product = (4 * longint'(code) - offset) * gain;
+        if (product >= 1048576 || product < -1048576) begin
+            cut = (product >= 0) ? 255 : -256;
+            low = cut;
+            high = cut;
             return;
         end
-        if (t < -256.0) begin
-            low = -256;
-            high = -256;
-            return;
-        end
-        sum = t + curve / 262144.0 * (t - 25.0) * (t - 100.0);
-        margin = (curve == 0) ? 0.0 : 1.0 / 128.0;
-        low = int'($floor(sum + 0.5 - margin));
-        high = int'($floor(sum + 0.5 + margin));
-        low = (low > 255) ? 255 : (low < -256) ? -256 : low;
-        high = (high > 255) ? 255 : (high < -256) ? -256 : high;
+        reading = floor_div(product, 32);
+        fine = floor_div(product, 64);
+        coarse = floor_div(product - 512000 + 512, 1024);
+        square = floor_div(fine * coarse + 2500 * 256 + 2048, 4096);
+        cut = clamp(floor_div(curve * square + 128 * reading + 8192, 16384));
+
+        t = product / 4096.0;
+        exact = t + curve / 262144.0 * (t - 25.0) * (t - 100.0);
+        margin = (curve == 0) ? 0.0 : CUT_LIMIT;
+        low = clamp(longint'($floor(exact + 0.5 - margin)));
+        high = clamp(longint'($floor(exact + 0.5 + margin)));
     endtask
 
     // COVERAGE OF THE CORRECTION
@@ -245,25 +267,24 @@ module logic_tb;
     int curved_at_ends = 0;                    // readings within 1 C of either end, through the curve
     int overflowed = 0;
     int judged = 0;
-    int either_way = 0;                        // within 1/128 C of a rounding step
+    int either_way = 0;                        // within CUT_LIMIT of a rounding step
 
     task automatic judge(input string label);
+        int cut;
         int low;
         int high;
         real t;
         string words;
         t = (4.0 * raw - trim_offset) * trim_gain / 4096.0;
         words = $sformatf("offset %0d, gain %0d, curve %0d", trim_offset, trim_gain, trim_curve);
-        expected_temp(raw, trim_offset, trim_gain, trim_curve, low, high);
+        expected_temp(raw, trim_offset, trim_gain, trim_curve, cut, low, high);
         judged++;
         either_way += (low != high);
-        if (low == high)
-            check($signed(temp) == low, $sformatf("%s: temp %0d from raw %0d with %s, expected %0d",
-                                                   label, $signed(temp), raw, words, low));
-        else
-            check($signed(temp) >= low && $signed(temp) <= high,
-                  $sformatf("%s: temp %0d from raw %0d with %s, expected %0d or %0d",
-                            label, $signed(temp), raw, words, low, high));
+        check($signed(temp) == cut, $sformatf("%s: temp %0d from raw %0d with %s, expected %0d",
+                                               label, $signed(temp), raw, words, cut));
+        check(cut >= low && cut <= high,
+              $sformatf("%s: the cuts give %0d from raw %0d with %s, the exact formula %0d to %0d",
+                        label, cut, raw, words, low, high));
         saturated_high += (low == 255 && !raw[12]);
         saturated_low += (high == -256);
         overflowed += raw[12];
@@ -558,7 +579,10 @@ module logic_tb;
         int dones;
         dones = done_pulses;
         start_pulse();
-        #(300.0);
+
+        // en falls 5 ns away from any clock edge at both clocks, so which
+        // edge sees it first does not hang on the simulator's event order.
+        #(300.0 + 5.0);
         en = 1'b0;
         #0.2;
         check(!ldo_en && !ring_en && !ready, "en dropped mid-window: ldo_en, ring_en and ready low at once");
@@ -633,8 +657,8 @@ module logic_tb;
                         saturated_high, saturated_low, curved_at_ends, overflowed));
 
         clock_mhz = int'(1000.0 / clock_ns);
-        $display("%0d conversions judged, %0d of them within 1/128 C of a rounding step, %0d windows, clock %0d MHz",
-                 judged, either_way, windows, clock_mhz);
+        $display("%0d conversions judged, %0d of them within %0.2f C of a rounding step, %0d windows, clock %0d MHz",
+                 judged, either_way, CUT_LIMIT, windows, clock_mhz);
         $display("%0d checks", checks);
         $display("failures = %0d", failures);
         $finish;

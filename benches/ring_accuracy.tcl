@@ -314,7 +314,7 @@ proc accuracy::parse_log {text cap_ps} {
     variable temps
     variable names
     set text [string map [list \r \n] $text]
-    foreach pattern {{(?n)^\s*Error\b.*$} {(?n)^.*[Tt]imestep too small.*$} {(?n)^.*simulation\(s\) aborted.*$}
+    foreach pattern {{(?n)^\s*Error\y.*$} {(?n)^.*[Tt]imestep too small.*$} {(?n)^.*simulation\(s\) aborted.*$}
         {(?n)^.*failed to oscillate.*$}} {
         if {[regexp $pattern $text line]} {
             error "accuracy: ngspice failed: [string trim $line]"

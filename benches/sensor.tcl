@@ -21,13 +21,14 @@ namespace eval sensor {
 
     # Lines of an ngspice log that void a run
     variable failures {
-        {(?n)^\s*Error\b.*$}
+        {(?n)^\s*Error\y.*$}
         {(?n)^.*[Tt]imestep too small.*$}
         {(?n)^.*simulation\(s\) aborted.*$}
     }
 }
 
 source [file join $sensor::root benches views.tcl]
+source [file join $sensor::root trim trim.tcl]
 
 # The drawn rings as extracted (make extracted), the other leaves as drawn
 # in xschem
@@ -211,6 +212,9 @@ proc sensor::levels {setting view} {
 #   -preload auto|UA   with a settled start, the bench load on the rail until
 #                      en: auto measures it by benches/rail_load.cir before
 #                      the run (sensor::preload), a number sets it in uA
+#   -plusargs LIST     further +name=value arguments to the control's image
+#   -trim WORDS        the control's trim pins, {gain offset curve} (default:
+#                      the nominal words of trim/nominal.tcl)
 proc sensor::prepare {name args} {
     variable clock_ns
     variable settled_ready_ns
@@ -220,7 +224,7 @@ proc sensor::prepare {name args} {
     set setting [setting]
     set defaults [dict create -temp [dict get $setting temp] -supply "" -ripple 0 -ripple_phase 0 \
         -start_at 300 -start_width "" -start_period "" -conversions 1 -en_ns 40 -settled 1 \
-        -stop_ns 3000 -clock_ns $clock_ns -view logic -settle_ns $settled_ready_ns -preload auto]
+        -stop_ns 3000 -clock_ns $clock_ns -view logic -settle_ns $settled_ready_ns -preload auto -plusargs {} -trim {}]
     foreach key [dict keys $args] {
         if {![dict exists $defaults $key]} {
             error "sensor::prepare: unknown option $key"
@@ -245,6 +249,12 @@ proc sensor::prepare {name args} {
     if {!${-settled} && ${-preload} ne "auto"} {
         error "sensor::prepare: -preload applies only to a settled start"
     }
+    foreach plusarg ${-plusargs} {
+        if {![regexp {^\+\w+(=[^\s"\[\]]*)?$} $plusarg]} {
+            error "sensor::prepare: -plusargs takes +name or +name=value words, got \"$plusarg\""
+        }
+    }
+    set words [trim_words ${-trim}]
     set supply [expr {${-supply} eq "" ? "{vdd}" : ${-supply}}]
     if {$supply ne "{vdd}" && ![string is double -strict $supply]} {
         error "sensor::prepare: -supply takes volts, got \"$supply\""
@@ -271,7 +281,12 @@ proc sensor::prepare {name args} {
     foreach level $levels {
         puts $file ".include $level"
     }
-    puts $file ".model control d_cosim simulation=\"ivlng\" sim_args=\[\"$image\" \"+conversions=${-conversions}\"\] delay=50p"
+    set arguments [list "\"$image\"" "\"+conversions=${-conversions}\""]
+    foreach plusarg ${-plusargs} {
+        lappend arguments "\"$plusarg\""
+    }
+    puts $file ".model control d_cosim simulation=\"ivlng\" sim_args=\[[join $arguments { }]\] delay=50p"
+    puts -nonewline $file [trim_pins $words]
     puts $file ".param vsup=$supply ripple=${-ripple} ripple_phase=${-ripple_phase}"
     puts $file ".param tclk=${-clock_ns}n en_at=${-en_ns}n settled=${-settled}"
     puts $file ".param start_at=${-start_at}n start_width=${width}n start_period=${period}n"
@@ -284,6 +299,49 @@ proc sensor::prepare {name args} {
     close $file
     spiceinit $folder
     return $folder
+}
+
+# TRIM PINS
+# Words as {gain offset curve}, the order in which the trim procedures give
+# them. An empty list gives the nominal words.
+
+proc sensor::nominal_words {} {
+    return [list $tsense::nominal_gain_word $tsense::nominal_offset_word $tsense::nominal_curve_word]
+}
+
+proc sensor::trim_words {words} {
+    if {[llength $words] == 0} {
+        return [nominal_words]
+    }
+    if {[catch {llength $words} count] || $count != 3} {
+        error "sensor: the trim words are three integers, gain offset curve, got \"$words\""
+    }
+    set out {}
+    foreach name {gain offset curve} value $words {
+        lassign [dict get $tsense::word_range $name] low high
+        if {![string is entier -strict $value] || $value < $low || $value > $high} {
+            error "sensor: the $name word must be an integer from $low to $high, got \"$value\""
+        }
+        lappend out [expr {$value}]
+    }
+    return $out
+}
+
+# One digital source a pin, most significant bit first; the curve word is
+# two's complement. The sources' models sit here too, because
+# benches/rail_load.cir reads the same run.spice without the deck.
+proc sensor::trim_pins {words} {
+    lassign $words gain offset curve
+    set text "* trim words: gain $gain, offset $offset, curve $curve\n"
+    append text ".model pullup d_pullup load=0\n.model pulldown d_pulldown load=0\n"
+    foreach {pin width value} [list trim_offset 14 $offset trim_gain 11 $gain trim_curve 10 $curve] {
+        set code [expr {$value & ((1 << $width) - 1)}]
+        for {set bit [expr {$width - 1}]} {$bit >= 0} {incr bit -1} {
+            set level [expr {(($code >> $bit) & 1) ? "pullup" : "pulldown"}]
+            append text "A_$pin$bit $pin$bit $level\n"
+        }
+    }
+    return $text
 }
 
 # RUN

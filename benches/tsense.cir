@@ -9,17 +9,13 @@ tsense: whole sensor, tsense_core with its control in Icarus
 .include tsense_bench.spice
 
 * CONTROL
-* Trim words of a typical part (offset 2099, gain 766, curve -173), so that
-* temp reads about right at tt. The benches judge raw and correct it with the product's
+* The trim pins come from run.spice, the nominal words unless the bench
+* gives a part's own. The benches judge raw and correct it with the product's
 * Tcl procedures and each part's own words.
-AONE one pullup
-AZERO zero pulldown
-.model pullup d_pullup load=0
-.model pulldown d_pulldown load=0
 ACONTROL [clk rst_n en start
-+ zero zero one zero zero zero zero zero one one zero zero one one
-+ zero one zero one one one one one one one zero
-+ one one zero one zero one zero zero one one
++ trim_offset13 trim_offset12 trim_offset11 trim_offset10 trim_offset9 trim_offset8 trim_offset7 trim_offset6 trim_offset5 trim_offset4 trim_offset3 trim_offset2 trim_offset1 trim_offset0
++ trim_gain10 trim_gain9 trim_gain8 trim_gain7 trim_gain6 trim_gain5 trim_gain4 trim_gain3 trim_gain2 trim_gain1 trim_gain0
++ trim_curve9 trim_curve8 trim_curve7 trim_curve6 trim_curve5 trim_curve4 trim_curve3 trim_curve2 trim_curve1 trim_curve0
 + stop_d count_d11 count_d10 count_d9 count_d8 count_d7 count_d6
 + count_d5 count_d4 count_d3 count_d2 count_d1 count_d0 ovf_d]
 + [ready busy done error t8 t7 t6 t5 t4 t3 t2 t1 t0

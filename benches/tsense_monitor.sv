@@ -71,6 +71,57 @@ module tsense_monitor #(
             $display("TSENSE ready t_ns=%0.3f", $realtime);
     end
 
+    // INPUT TRACE
+    // With +trace every change of the control's inputs is written with its
+    // time in ps to control_trace.txt in the run folder, and so are the edges
+    // of ready, busy and finished and the outputs at each done, for the
+    // replay on the routed netlist (benches/power.tcl). The file takes a fixed
+    // name because ngspice reads a path after "=" in sim_args as an
+    // expression and stops.
+
+    localparam string TRACE_FILE = "control_trace.txt";
+    int trace = 0;
+
+    function automatic int picoseconds();
+        return $rtoi($realtime * 1000.0 + 0.5);
+    endfunction
+
+    task automatic trace_inputs();
+        $fdisplay(trace, "in %0d %b %b %b %b %b %b %b %b %b %b", picoseconds(),
+            clk, rst_n, en, start, trim_offset, trim_gain, trim_curve, stop, count, ovf);
+    endtask
+
+    // The inputs as ngspice set them at time 0 are written 1 ps later.
+    initial
+        if ($test$plusargs("trace")) begin
+            trace = $fopen(TRACE_FILE, "w");
+            if (trace == 0)
+                $fatal(1, "tsense_monitor: cannot write %s", TRACE_FILE);
+            #0.001 trace_inputs();
+        end
+
+    always @(clk, rst_n, en, start, trim_offset, trim_gain, trim_curve, stop, count, ovf)
+        if (trace != 0)
+            trace_inputs();
+
+    always @(posedge ready)
+        if (trace != 0)
+            $fdisplay(trace, "ready %0d", picoseconds());
+
+    always @(posedge busy)
+        if (trace != 0)
+            $fdisplay(trace, "accept %0d", picoseconds());
+
+    always @(posedge finished)
+        if (trace != 0) begin
+            $fdisplay(trace, "finished %0d", picoseconds());
+            $fflush(trace);
+        end
+
+    always @(posedge done)
+        if (trace != 0)
+            #0.001 $fdisplay(trace, "done %0d %0d %0d", picoseconds() - 1, raw, temp);
+
     // Reported as done rises, because a bench may end its run there. The
     // 1 ps wait lets temp, written on the same edge, settle first.
     always @(posedge done)

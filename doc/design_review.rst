@@ -174,9 +174,10 @@ plan for the drawn rings, the model and the control.
      - high
      - The sequence bench converts once more from a settled rail with the
        window and counter wholly on transistors and takes the macro's
-       transistor current from that run. The control's share waits for its
-       routed netlist.
-     - sequence (idd_core_ua); supply_current stays pending
+       transistor current from that run. The control's share comes from
+       OpenSTA on its routed netlist with the run's own control ports
+       replayed in Icarus over the same interval.
+     - sequence (idd_core_ua, control_ua, idd_ua); supply_current
    * - DR17
      - Rings characterised on a forced rail miss the LDO's error, and the
        model's C phase would differ from the transistors'.
@@ -228,15 +229,18 @@ plan for the drawn rings, the model and the control.
      - high
      - During the window only the sequencer, the stop synchroniser and the
        timeout see the clock; raw, linear and temp are clocked in their
-       capture cycles alone. Budget 25 uA at 50 MHz.
-     - Pending (signoff/pending, supply_current): the clocking, the routed
-       netlist and its power report are not built yet.
+       capture cycles alone. Budget 25 uA at 50 MHz. Built with the kit's
+       clock gate, a timer in gated two-bit stages and no tree on the
+       clocks that run through the window.
+     - supply_current (met, under 1 % margin); control_current missed and
+       pending, because OpenSTA charges 2.5 to 5 uA a clocked flop rather
+       than 1.5 (doc/design_notes.md)
    * - DR23
      - The correction registers temp through two chained multipliers in one
        20 ns cycle, 15 to 20 ns at the slow corner with a 5 % derate.
      - medium
      - No cycle holds more than one product (see DR27).
-     - Pending (signoff/pending, flow_setup): the flow is not built yet.
+     - flow_setup; conversion_time
    * - DR24
      - The ring taps' 1 fF and the rail's 30 fF were typed into five decks,
        so dropping the drawn rings' wire from one file would leave the mismatch
@@ -272,5 +276,6 @@ plan for the drawn rings, the model and the control.
      - medium
      - One multiplier over three cycles, operands cut to what a 1 C output
        needs; the control within 15,000 um2 of cells.
-     - Pending (signoff/pending, openroad_flow): the shared multiplier and the
-       flow are not built yet.
+     - flow_cell_area, missed after three attempts and pending: 14,764 um2
+       from Yosys alone, about 17,500 routed; flow_setup; conversion_time;
+       logic_bench

@@ -35,8 +35,13 @@ proc tsense::curve_word {c2} {
 }
 
 # CORRECTION
-# Integer arithmetic identical to the correction in tsense_ctrl. The shifts
-# of negative values floor, as the arithmetic shifts of the RTL do.
+# Integer arithmetic identical to the correction in tsense_ctrl, with t in C.
+# The shifts of negative values floor, as the arithmetic shifts of the RTL
+# do. The linear product is t * 4096 and exact, and t is then kept floored
+# to 1/128 C, which with a zero curve word rounds exactly as the product
+# would. The curvature term takes u = (t - 25)(t - 100) = t (t - 125) + 2500
+# from t floored to 1/64 C and t - 125 rounded to 1/4 C, rounded to 16 C^2,
+# and the sum is rounded half up once, in steps of 2^-14 C.
 
 proc tsense::correct {raw trim_offset trim_gain trim_curve} {
     set raw [integer_in correct raw $raw 0 8191]
@@ -48,18 +53,19 @@ proc tsense::correct {raw trim_offset trim_gain trim_curve} {
         return 255
     }
 
-    set linear [expr {(4 * $raw - $trim_offset) * $trim_gain}]
-    if {$linear >= 1048576} {
+    set product [expr {(4 * $raw - $trim_offset) * $trim_gain}]
+    if {$product >= 1048576} {
         return 255
     }
-    if {$linear < -1048576} {
+    if {$product < -1048576} {
         return -256
     }
 
-    set reading [expr {$linear >> 4}]
-    set curvature [expr {(($reading - 6400) * ($reading - 25600)) >> 8}]
-    set curve [expr {($trim_curve * $curvature) >> 14}]
-    set rounded [expr {($linear + $curve + 2048) >> 12}]
+    set linear [expr {$product >> 5}]
+    set fine [expr {$linear >> 1}]
+    set below_125 [expr {($linear - 15984) >> 5}]
+    set square [expr {($fine * $below_125 + 642048) >> 12}]
+    set rounded [expr {($trim_curve * $square + 128 * $linear + 8192) >> 14}]
 
     return [expr {min(255, max(-256, $rounded))}]
 }

@@ -133,4 +133,81 @@ test setting-unchanged "a second setting leaves the header and the cells that ru
     list [file mtime [dict get $again header]] [file mtime [dict get $again netlist]]
 } -result {1000 1000}
 
+# TRIM PINS
+# gain 776 = 01100001000, offset 2088 = 00100000101000, curve -179 = 1101001101
+proc pin_bits {text pin width} {
+    set bits ""
+    for {set bit [expr {$width - 1}]} {$bit >= 0} {incr bit -1} {
+        if {![regexp -line "^A_$pin$bit $pin$bit (pullup|pulldown)\$" $text -> level]} {
+            return "no $pin$bit"
+        }
+        append bits [expr {$level eq "pullup" ? 1 : 0}]
+    }
+    return $bits
+}
+
+test trim-pins-given "a part's words drive the pins, most significant bit first, the curve in two's complement" -body {
+    set text [slurp [file join [sensor::prepare test_trim_given -trim {776 2088 -179}] run.spice]]
+    list [pin_bits $text trim_gain 11] [pin_bits $text trim_offset 14] [pin_bits $text trim_curve 10]
+} -result {01100001000 00100000101000 1101001101}
+
+test trim-pins-nominal "no words give the nominal words of trim/nominal.tcl" -body {
+    set text [slurp [file join [sensor::prepare test_trim_nominal] run.spice]]
+    set curve [pin_bits $text trim_curve 10]
+    list [expr "0b[pin_bits $text trim_gain 11]"] [expr "0b[pin_bits $text trim_offset 14]"] \
+        [expr {"0b$curve" - ([string index $curve 0] ? 1024 : 0)}]
+} -result [sensor::nominal_words]
+
+foreach {name words message} {
+    gain-high {2048 2000 -145} {the gain word must be an integer from 1 to 2047, got "2048"}
+    gain-zero {0 2000 -145} {the gain word must be an integer from 1 to 2047, got "0"}
+    offset-negative {844 -1 -145} {the offset word must be an integer from 0 to 16383, got "-1"}
+    curve-low {844 2000 -513} {the curve word must be an integer from -512 to 511, got "-513"}
+    curve-text {844 2000 low} {the curve word must be an integer from -512 to 511, got "low"}
+    two-words {844 2000} {the trim words are three integers, gain offset curve, got "844 2000"}
+    fraction {844.5 2000 -145} {the gain word must be an integer from 1 to 2047, got "844.5"}
+} {
+    test trim-refused-$name "words out of range are refused before any folder is written" -body {
+        set folder [file join [dict get [sensor::setting] dir] test_trim_bad]
+        file delete -force $folder
+        set caught [catch {sensor::prepare test_trim_bad -trim $words} text]
+        list $caught $text [file exists $folder]
+    } -result [list 1 "sensor: $message" 0]
+}
+
+# PLUSARGS
+test plusargs-passed "plusargs follow the run length in the control's sim_args" -body {
+    set text [slurp [file join [sensor::prepare test_plusargs -plusargs {+trace=/tmp/a.txt +quiet}] run.spice]]
+    regexp -line {sim_args=\[\S+ "\+conversions=1" "\+trace=/tmp/a.txt" "\+quiet"\]} $text
+} -result 1
+
+test plusargs-refused "a word that is not a plusarg is refused before any folder is written" -body {
+    set folder [file join [dict get [sensor::setting] dir] test_plusargs_bad]
+    file delete -force $folder
+    set caught [catch {sensor::prepare test_plusargs_bad -plusargs {trace=a}} text]
+    list $caught $text [file exists $folder]
+} -result {1 {sensor::prepare: -plusargs takes +name or +name=value words, got "trace=a"} 0}
+
+# FAILED RUNS
+# A line that ngspice starts with Error voids the run, wherever it stands.
+test failure-error-line "an Error line in the log is a failed run" -body {
+    set folder [file join $work failed_log]
+    file mkdir $folder
+    set file [open [file join $folder run.log] w]
+    puts $file "Circuit: x\nError: unknown subckt: xcore\nTSENSE done t_ns=1 raw=1 temp=1"
+    close $file
+    set channel [open "|echo {exit 0}"]
+    list [catch {sensor::finish $channel $folder} message] $message
+} -result [list 1 "sensor: ngspice failed on [file join $work failed_log run.log]: Error: unknown subckt: xcore"]
+
+test failure-errors-word "a line that only starts with the letters of Error is not one" -body {
+    set folder [file join $work errors_log]
+    file mkdir $folder
+    set file [open [file join $folder run.log] w]
+    puts $file "Circuit: x\nErrors counted: none"
+    close $file
+    set channel [open "|echo {exit 0}"]
+    catch {sensor::finish $channel $folder}
+} -result 0
+
 cleanupTests

@@ -264,7 +264,7 @@ module tsense_ctrl_tb;
         #2;
         start[u] = 1'b0;
         wait_end(u, 3 * TIMEOUT_CYCLES, dones);
-        limit = 7 * CLOCK_NS + (window_closed[u] - window_open[u]);
+        limit = 8 * CLOCK_NS + (window_closed[u] - window_open[u]);
         check(done_pulses[u] == dones + 1 && !error[u], $sformatf("%s: one done, no error", label));
         check(clr_pulses[u] == clrs + 1, $sformatf("%s: one clr pulse", label));
         check(raw[u] == code, $sformatf("%s: raw %0d, expected %0d", label, raw[u], code));

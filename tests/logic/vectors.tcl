@@ -18,7 +18,9 @@ for {set i 0} {$i < 6} {incr i} {
 
 # DIRECTED VECTORS
 # Each is raw, offset and gain. With gain 1024 and offset 4 raw - q the
-# reading is q / 4 C.
+# reading is q / 4 C. The last five are the cases of tests/trim/correct.test
+# where the cuts of the curvature term decide the rounding, and the readings
+# one 1/4096 C step below 0.5 and -0.5 C.
 
 set directed {
     {1000 3917 1239}
@@ -47,6 +49,11 @@ set directed {
     {6000 0 1024}
     {1 0 1}
     {2048 8192 2047}
+    {2000 9597 256}
+    {2000 6391 256}
+    {2000 9502 16}
+    {2000 5953 1}
+    {2000 10049 1}
 }
 
 # ROWS

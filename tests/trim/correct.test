@@ -79,7 +79,8 @@ test correct-curvature-no-fold "300 C saturates rather than folding back to 234"
 
 # Word -512: at -20 C the term is -512 * 5400 / 2^18 = -10.547 C, so -30.55
 # reads -31, and at 125 C it is -4.883 C, so 120.12 reads 120. Word 511 adds
-# 10.526 C (floored to 43115 / 4096) and 4.873 C: -9.47 reads -9, 129.87 reads 130.
+# 10.526 C (10.542 C with u rounded to 338 * 16 C^2) and 4.873 C: -9.47 reads
+# -9, 129.87 reads 130.
 
 test correct-curve-low-end "the word -512 at -20, 25, 100 and 125 C" -body {
     list [quarter_reading -80 -512] [quarter_reading 100 -512] [quarter_reading 400 -512] \
@@ -90,6 +91,80 @@ test correct-curve-high-end "the word 511 at -20, 25, 100 and 125 C" -body {
     list [quarter_reading -80 511] [quarter_reading 100 511] [quarter_reading 400 511] \
         [quarter_reading 500 511]
 } -result {-9 25 100 130}
+
+# CUTS OF THE CURVATURE TERM
+# With gain 256, t = -99.8125 C: t - 125 rounds to -224.75 C, u is rounded to
+# 1558 * 16 C^2 (24939.1 exact), and with the word -512 the term is -48.6875 C.
+# The sum -148.5 rounds up to -148, where the exact formula gives -148.52.
+
+test correct-cut-negative "the cuts decide a sum near -148.5 C" -body {
+    tsense::correct 2000 9597 256 -512
+} -result -148
+
+# With gain 256, t = 100.5625 C: t - 125 rounds to -24.5 C, u to 2 * 16 C^2
+# (42.5 exact), and with the word -512 the term is -0.0625 C. The sum 100.5
+# rounds up to 101, where the exact formula gives 100.48.
+
+test correct-cut-positive "the cuts decide a sum near 100.5 C" -body {
+    tsense::correct 2000 6391 256 -512
+} -result 101
+
+# With gain 16, t = -5.8671875 C floors to -5.875 C for the square, t - 125
+# rounds to -130.75 C, u to 204 * 16 C^2 (3267.8 exact), and with the word 511
+# the term is 6.3626 C. The sum 0.4954 reads 0, where the exact formula gives
+# 0.5028.
+
+test correct-cut-fine "t floored to 1/64 C for the square" -body {
+    tsense::correct 2000 9502 16 511
+} -result 0
+
+# With gain 1 the reading is (4 raw - offset) / 4096 C. Keeping t to 1/128 C
+# rounds exactly as the product does: 0.5 and -0.5 round up, 2047 / 4096 and
+# -2049 / 4096 do not.
+
+test correct-cut-zero-curve "rounding at a 1/4096 C step with a zero curve word" -body {
+    list [tsense::correct 2000 5952 1 0] [tsense::correct 2000 5953 1 0] \
+        [tsense::correct 2000 10048 1 0] [tsense::correct 2000 10049 1 0]
+} -result {1 0 0 -1}
+
+# SATURATION AFTER THE CURVATURE TERM
+# 250 C with the word 511 sums to 315.8 and -200 C with -512 to -331.8, both
+# clamped. -255.75 C with 511 comes back to -61.07 and 255 C with -512 to
+# 185.37, inside the range.
+
+test correct-curve-clamped "sums beyond the range after the curvature term" -body {
+    list [quarter_reading 1000 511] [quarter_reading -800 -512]
+} -result {255 -256}
+
+test correct-curve-returns "readings at the range ends brought back by the curvature term" -body {
+    list [quarter_reading -1023 511] [quarter_reading 1020 -512]
+} -result {-61 185}
+
+# PRECISION
+# Readings over -256 to 256 C at three gain words, each with the curve words
+# -512, -145 and 511. Every temp must be the exact formula rounded half up,
+# or a neighbour where the exact sum lies within 0.1 C of a rounding step
+# (the cuts move the sum by at most 0.096 C).
+
+test correct-precision "temp against the exact formula over the whole range" -body {
+    set wrong {}
+    foreach {gain step} {1024 3 777 3 2047 1} {
+        set limit [expr {1048576 / $gain}]
+        foreach curve {-512 -145 511} {
+            for {set difference [expr {-$limit}]} {$difference < $limit} {incr difference $step} {
+                set t [expr {$difference * $gain / 4096.0}]
+                set exact [expr {$t + $curve / 262144.0 * ($t - 25.0) * ($t - 100.0)}]
+                set low [expr {min(255, max(-256, int(floor($exact + 0.4))))}]
+                set high [expr {min(255, max(-256, int(floor($exact + 0.6))))}]
+                set temp [tsense::correct 2047 [expr {8188 - $difference}] $gain $curve]
+                if {$temp < $low || $temp > $high} {
+                    lappend wrong "$temp at t = $t with gain $gain and curve $curve, exact $exact"
+                }
+            }
+        }
+    }
+    lrange $wrong 0 4
+} -result {}
 
 test correct-curve-below-range "a curve word of -513 is refused" -body {
     quarter_reading -80 -513

@@ -301,15 +301,31 @@ project's own tests) took about 6.5. The model bench and its fault added
 | temp[8:0] | out | signed, 1 C per LSB, rounded and saturated |
 | raw[12:0] | out | raw count with the overflow bit on top |
 
-The clock must not be slower than 25 MHz, because a conversion takes up to
-seven clock cycles plus one W period and the window, and must finish within
-2 us at the slow corner.
+A conversion takes up to seven clock cycles plus one W period and the window:
+clr and arm take two, the synchroniser passes stop in up to three, and the
+correction takes one cycle for each of its three products, after which done
+is raised. The clock must not be slower than 25 MHz, because the conversion
+must finish within 2 us at the slow corner.
+
+| cycle from the synchronised stop | action |
+|---|---|
+| 0 | raw captured, and the linear reading (4 count - trim_offset) trim_gain from the held count |
+| 1 | square, (t - 25)(t - 100) |
+| 2 | temp, t plus the curvature term, rounded and saturated |
+| 3 | done high for one cycle |
 
 ## Reading and trim
 
 The reading is t = (4 raw - trim_offset) trim_gain / 4096 and temp =
 round(t + c2 (t - 25)(t - 100)), with c2 = trim_curve / 2^18 per C. The
 RTL (rtl/tsense_ctrl.sv) and trim/correct.tcl compute it alike in integers.
+The three products share one multiplier, one a cycle. The linear product is
+exact, and the sum keeps t to 1/128 C, so a zero curve word gives the exact
+product rounded half up. The curvature term takes t floored to 1/64 C and
+t - 125 rounded to 1/4 C, with the square rounded to 16 C^2, which keeps the
+sum before rounding within 0.096 C of the formula over every reading in
+range and every curve word (an exhaustive sweep of the linear products at
+both ends of the curve word).
 
 The two-point trim (trim/trim.tcl, `tsense::trim2`) averages four
 conversions at 25 C (r1) and four at 100 C (r2) and writes all three words.
@@ -346,15 +362,16 @@ gives, and every temp over -20 to 125 C within 2 C (the test prints its table).
 ## Setting up and running
 
 The project needs these tools on the machine: ngspice with its XSPICE code
-models and the Icarus bridge (ivlng), xschem, Icarus Verilog, Magic, KLayout
+models and the Icarus bridge (ivlng), xschem, Icarus Verilog, Magic,
+OpenROAD-flow-scripts with OpenROAD, OpenSTA and Yosys, KLayout
 with its Python module (`$PYTHON_EXE`, default /opt/eda/bin/python3), Tcl 8.6
 with tcltest, the IHP SG13G2 PDK under `$PDK_ROOT`, and `signoff`, the sign-off
 command that judges every row of the specification. Only a run of `signoff`
 whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 failure is on the list in signoff/pending.
 
-- `make test` is the test command: it builds every netlist, the control and
-  the layout, runs the project's own tests (`make own-tests`, bash
+- `make test` is the test command: it builds every netlist, the control, the
+  layout and the routed control (`make flow`), runs the project's own tests (`make own-tests`, bash
   tests/run_tests.sh) and the rule measurement, then `signoff run` on each
   configuration in signoff/ (rings.toml, tsense.toml), and prints the open
   items. .ci/run installs the Debian packages that it needs, calls
@@ -372,9 +389,15 @@ failure is on the list in signoff/pending.
 - `make layout-picture` draws doc/rings_layout.png from the pair cell. CI does
   not run it.
 - `make convert` runs one conversion of the whole sensor at tt and 25 C in
-  the logic view, in a few minutes, and prints the raw code and temp.
-  `make convert VIEW=transistor` puts the window and counter wholly on
-  transistors.
+  the logic view, in a few minutes, and prints the trim words that the
+  control applied, the raw code and temp. Without TRIM the words are the
+  nominal words of a typical part (trim/nominal.tcl: gain 844, offset 2000,
+  curve -145, fitted on the ring pair at tt), not a trimmed part's own, and
+  the line says so.
+  `make convert TRIM="GAIN OFFSET CURVE"` applies a part's own words, in the
+  order that `tsense::trim2` gives them; a word out of its range stops make
+  before anything is built. `make convert VIEW=transistor` puts the window
+  and counter wholly on transistors.
 - `make cost` runs 1 us of the whole sensor at tt and slow_cold in each view,
   four runs side by side, and prints points and CPU seconds. Run it on an
   otherwise idle machine.
@@ -389,6 +412,29 @@ failure is on the list in signoff/pending.
   model.
 - `tclsh benches/logic.tcl` runs the control's bench around the model and the
   reset test alone, in build/logic_bench, in about a second.
+- `make flow` routes the control through the stock OpenROAD flow
+  (OpenROAD-flow-scripts in `$FLOW_HOME`, default /opt/orfs/flow, platform
+  ihp-sg13g2, 50 MHz) in build/flow with flow/config.mk and
+  flow/tsense_ctrl.sdc, and prints route_violations, setup_slack_ns (slow
+  library, 5 % derate), hold_slack_ns (fast library, 5 % derate) and the
+  cell area (flow/run.sh). It rebuilds only when the RTL or a file of flow/
+  is newer than the routed design. `make test` and `make signoff` build it
+  first; the flow bench (`bash flow/run.sh --report`) only measures it, and
+  fails when it is missing or out of date. The flow's own `make lvs` fails
+  as installed, and LVS of the routed control is not a row.
+- The sequence bench adds the control's current to the transistor current of
+  its conversion: the control in that run writes a trace of its input ports
+  (`+trace`), benches/power.tcl replays it on the routed netlist in Icarus
+  (benches/power_replay.sv, with a run-time copy of the kit's cell Verilog),
+  checks that the netlist gives the same raw, temp and done cycle as the RTL,
+  and runs OpenSTA's report_power with the typical library, the flow's
+  extracted parasitics and the replay's VCD over the same start-to-done
+  interval. It prints idd_core_ua, control_ua, control_idle_ua, idd_ua and
+  control_share.
+- `make curves FROM=FOLDER` draws the datasheet's curves (doc/raw_code.png,
+  trim_error.png, rail_startup.png and ldo_loop.png) with gnuplot from the CI
+  run whose build/ lies in FOLDER (doc/curves.tcl). It installs Debian's
+  gnuplot-nox when gnuplot is missing. CI does not run it.
 - `make nominal` refits the curvature line; `make accuracy` reruns the ring
   pair's integration record (about 32 CPU-minutes, kept out of CI).
 - `make pictures` draws each leaf schematic as a PNG in doc/ (doc/ota5t.png
@@ -415,9 +461,10 @@ failure is on the list in signoff/pending.
 | layout/ | the Magic Tcl script that draws both rings, the rule measurement (LU.b and wide-metal spacing) and the layout picture script |
 | spice/ | SPICE levels above the leaves (ldo, window, counter, wires, tsense_core), the ring wire estimates that the ring benches share with wires, and the logic views of the tff and the counter's output drivers |
 | rtl/ | conversion control in SystemVerilog |
+| flow/ | the stock OpenROAD flow's settings, the control's SDC and the script that routes and measures it |
 | model/ | the real-number model of the core in SystemVerilog, and its parameters at each corner (generated by `make model-params`) |
 | benches/ | ngspice decks, the whole-sensor deck and the command benches in Tcl |
 | trim/ | trim and correction procedures, nominal words and the curvature fit |
 | tests/ | the project's own tests and the planted faults |
 | signoff/ | the signoff configuration, the locked limits and the pending list |
-| doc/ | design review table, design notes, the crossing record and a picture of each leaf schematic |
+| doc/ | datasheet and its curves (doc/curves.tcl), design review table, design notes, the crossing record and a picture of each leaf schematic |

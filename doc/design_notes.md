@@ -1157,3 +1157,138 @@ view); the ring and LDO runs take under 2 core-minutes, and the model's fine
 sweep of 14,600 conversions in Icarus about 40 s of one core. The whole run
 took 210.0 core-minutes and 33.8 minutes of wall time, against 173.8 and 26.7
 for commit 0f12221, within the budget of 260 and 45.
+
+## Control clocking, area and current
+
+### Clocking for power
+
+The control opened one gate on busy, so 64 flops ran through every window
+(DR22). Now nothing runs on clk itself, which feeds two gates only:
+
+- The counting gate is open while busy or powering up. It clocks the two
+  flops of the stop synchroniser and the timer's first stage.
+- The timer counts in stages of two bits in Gray code, so one flop of a
+  stage toggles on each of its edges, and each further stage runs through
+  its own gate on every fourth edge of the stage below.
+- The state gate opens only on edges where a power or sequencer flop
+  changes, so the sequencer is still through the window. raw, linear,
+  square and temp each have a gate on the state clock that opens for their
+  own cycle.
+
+The synchroniser has no third flop for an edge. The timer's second stage
+ticks four cycles after clr and takes the synchronised stop then: a stop
+already high (left from the previous window, or stuck) holds the
+conversion off until it times out, as the edge detector did, and a stop
+that rises later is taken in the same cycle as before.
+
+In the stock flow each gate is the kit's integrated cell (sg13g2_lgcp_1,
+through the platform's OPENROAD_CLKGATE map, which flow/config.mk selects),
+and elsewhere a latch and an AND. The multiplier's operands stay at the temp
+step's values between corrections, so a new count moves no node of it
+before the linear step, and it evaluates three times a conversion.
+
+### One multiplier
+
+The three products share one radix-4 Booth multiplier (15 x 12 bits plus an
+addend), one product a cycle. The linear reading is taken from the count,
+which the core holds from the window's close, in the cycle that captures
+raw, so done comes three cycles after the synchronised stop. The linear
+product is exact. The curvature chain takes t floored to 1/64 C and t - 125
+rounded to 1/4 C, and rounds the square to 16 C^2. An exhaustive sweep in
+Tcl over all 2,097,152 linear products at the curve words -512 and 511 (the
+error is linear in the word) put the sum before rounding within 0.096 C of
+the formula, and with a zero curve word the rounding is exact.
+trim/correct.tcl follows the RTL bit for bit, and tests/logic checks 6136
+vectors of it against the RTL.
+
+A carry-save tree in place of the chained row adders was tried and not
+kept, because Yosys mapped it to 15,013 um2 against 14,764 for the chain.
+
+### Stock flow settings
+
+The flow runs the platform as installed, with these choices in
+flow/config.mk, each of which the control's area or current asked for:
+
+- Synthesis keeps Yosys's own carry chains and maps for area. With the
+  platform's Kogge-Stone map and no internal ABC pass the control took
+  22,700 um2 at synthesis, and 16,900 with these settings.
+- Clock trees are built only for the state clock and the four capture
+  clocks, from sg13g2_buf_1, with no insertion delay and no dummy loads.
+  The first routing had put three sg13g2_buf_4 on clk and three on the
+  counting clock, which switched every cycle of the window, and CTS latency
+  balancing had added 13 to 17 sg13g2_buf_8 delay buffers, worth about 61 uA
+  while idle. The five nets are named in CTS_ARGS as synthesis names them,
+  so a renamed net stops the flow rather than passing unbuffered.
+- The flow repairs timing at the slow and fast libraries with a hold margin
+  of 0.05 ns, and post_cts.tcl reads the SDC again with the clock propagated
+  before its repair.
+
+### Control current
+
+The sequence bench replays the control's own input ports from its
+transistor conversion on the routed netlist in Icarus and runs OpenSTA's
+report_power over the same start-to-done interval (1.0 us at tt). The kit's
+cell Verilog stops Icarus at the edge-sensitive ifnone paths of its specify
+blocks, so the replay uses a run-time copy without them and with 10 ps from
+clock to output on flops and latches. ngspice's d_cosim takes no path in a
+plusarg ("Undefined parameter"), so the trace goes to control_trace.txt in
+the run folder under a bare +trace.
+
+The control's budget of 25 uA counted 1.5 uA a clocked flop. OpenSTA with
+the kit's typical library charges about 2.5 uA for a flop clocked with its
+data held and 4 to 5 uA for one that toggles, at 50 MHz, and the three
+products cost about 27 pJ of logic a conversion. The first routed control
+read 84.0 uA and the macro 135.5 uA against the specification's 100 uA.
+These steps brought it in, each measured by replaying a trace of
+`signoff sim signoff/tsense.toml sequence --corner tt` on that step's routed
+netlist (the trace of an earlier step where the control's ports behaved
+alike):
+
+| step | control_ua | macro, with idd_core_ua 51.4 to 51.6 |
+|---|---|---|
+| rebuilt control, flow's default synthesis, buf_2 and buf_4 trees | 84.0 | 135.5 |
+| operands held between corrections, Yosys's carry chains, buf_1 trees | 63.3 | about 114.7 |
+| kit's clock gate, no tree on clk and the counting clock, Gray low bits | 50.9 | about 102.3 |
+| linear reading from the count, stop held rather than edge-detected | 49.9 | 101.6 (full bench run) |
+| timer in gated two-bit stages, stop held on the second stage | 47.9 | about 99.5 |
+
+In the last step a conversion took 23.8 pJ in the window (the timer's first
+stage 8, the gates 6, the synchroniser 4.5) and 33.7 pJ in the correction
+(the multiplier's logic and buffers about 20, the capture and state flops
+about 8). The margin to 100 uA is under 1 %. The next steps would be
+sampling stop on fewer edges, which costs conversion cycles, or current
+from the core. The control's own budget (control_current, 25 uA) stays
+missed at 47.9 uA.
+
+### Control area
+
+flow_cell_area is missed. Attempts on the routed control:
+
+1. The rebuilt control on the flow's default synthesis: 22,943 um2.
+2. Yosys's own carry chains and area mapping: 17,516 um2.
+3. The carry-save tree (not kept, above), the kit's clock gates and the
+   staged timer: 16,979 to 17,476 um2 over the runs of this attempt.
+
+Yosys alone (synth, dfflibmap and abc on the typical library) maps the same
+RTL to 14,764 um2 and 1,107 cells. The stock flow's ABC script (map -B 0.9,
+buffer, upsize, dnsize) gives about 1,400 cells, and its port and fanout
+buffers add about 150 more. Dropping the port buffers (DONT_BUFFER_PORTS)
+would take off about 600 um2 and was not done, because the control's ports
+drive the chip's own wires.
+
+### Found on the way
+
+- The benches' check for ngspice errors never fired. `\b` in a Tcl regular
+  expression is a backspace, not a word boundary, so `^\s*Error\b` matched
+  nothing in benches/sensor.tcl, counter_parity.tcl and ring_accuracy.tcl.
+  They now use `\y`, with tests. No whole-sensor log of the last CI run
+  held such a line.
+- The rail start-up samples that ldo_start now writes for the datasheet show
+  the rail dipping below VSS before it rises: -15.2 mV at tt (0.66 us after
+  en), -17.8 mV at slow_cold and -4.4 mV at fast_hot, at 20 ns sampling.
+  This was not investigated further.
+- `make convert` applied trim words of an earlier part (offset 2099, gain
+  766, curve -173) typed into benches/tsense.cir, and printed temp with no
+  word of them. The words now come from run.spice: the nominal words unless
+  a part's own are given, with the nominal offset word (2000) fitted by
+  trim/fit_nominal.tcl from tt's count at 25 C, and convert prints them.
