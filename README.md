@@ -27,7 +27,7 @@ The control corrects the code from the offset, gain and curvature trim words.
 
 ## Results
 
-Every figure in this section comes from the CI run of commit 1ad7be6 unless a
+Every figure in this section comes from the CI run of commit 52c9ca6 unless a
 paragraph names another run: .ci/run on a clean clone on all eight cores of
 the machine, empty HOME, with `signoff run` on signoff/rings.toml and
 signoff/tsense.toml inside it. Both rings are simulated from their drawn
@@ -58,39 +58,42 @@ went from 1.83 to 1.54 um to keep the count near its schematic value
 
 ### Whole sensor
 
-`signoff run signoff/tsense.toml` ended SIGNOFF OPEN: 37 of 41 rows passed,
-and the 4 that failed are all on the pending list (supply_current and the
-three rows of the OpenROAD flow, not built yet); the three planted faults
+`signoff run signoff/tsense.toml` ended SIGNOFF OPEN: 41 of 43 rows passed,
+and the 2 that failed are on the pending list (control_current and
+flow_cell_area, the control's own budgets, below); the three planted faults
 were caught. The whole-sensor benches ran in the logic view of the counting
-chain. Every row figure equals that of the CI run of commit 0f12221 except
-trim_mismatch_error's samples, which now judge every code that a phase can
-give (Mismatch and noise, below).
+chain. Every row figure equals that of the CI run of commit e78033f except at
+fast_hot, where the control's new timing moved the transfer bench's readings
+at 25 and 100 C by a quarter of an LSB (resolution and function_corners
+below).
 
 | row | limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
 | conversion_time (us) | at most 2.0 | 1.20 | 1.40 | 1.04 |
-| resolution_coarse (C/LSB) | at most 1.2 | 0.870 | 1.047 | 0.760 |
-| resolution_fine (C/LSB) | at least 0.5 | 0.794 | 0.901 | 0.699 |
+| resolution_coarse (C/LSB) | at most 1.2 | 0.870 | 1.047 | 0.756 |
+| resolution_fine (C/LSB) | at least 0.5 | 0.794 | 0.901 | 0.694 |
 | trim2_error (C) | at most 2.5 | 1 | 1 | 1 |
 | trim2_error_stretch (C) | at most 1.5 | 1 | 1 | 1 |
 | trim1_error_stretch (C) | at most 3.0 | 1 | 14, missed | 13, missed |
-| function_corners (LSB) | at least 1 | 31.5 | 27.75 | 35.75 |
+| function_corners (LSB) | at least 1 | 31.5 | 27.75 | 36.0 |
 | supply_shift (C) | at most 3.0 | 0.824 | 0 | 0.714 |
 | ripple_spread (LSB) | at most 2 | 1 | | |
 | function_typical (LSB) | at most 1 | 0 | | |
-| supply_current (uA) | at most 100 | not measured, pending | | |
+| supply_current (uA) | at most 100 | 99.5 | | |
 | ldo_stability (deg) | at least 45 | 58.5 | 54.8 | 59.0 |
 | ldo_startup (us) | at most 10 | 2.00 | 2.21 | 1.97 |
 | trim_offset_cover (steps of the offset word, worst of 30 samples) | at least 0 | 1842 | | |
 | trim_gain_cover (steps of the gain word, worst of 30 samples) | at least 0 | 812 | | |
 | model_agreement (LSB) | at most 1 | 1 | | |
 | logic_bench, logic_reset (failed checks, unknown outputs) | 0, 0 | 0, 0 | | |
-| flow_routing, flow_setup, flow_hold | | not built, pending | | |
+| flow_routing (violations) | at most 0 | 0 | | |
+| flow_setup (ns, slow library, 5 % derate) | at least 0 | 9.089 | | |
+| flow_hold (ns, fast library, 5 % derate) | at least 0 | 0.136 | | |
 
 trim1_error_stretch is a stretch row, which gates nothing: the one-point trim
 keeps tt's gain word, and the count's slope moves by about 20 % with the MOS
-corner (doc/design_notes.md). supply_current waits for the control's share
-from its routed netlist; the transistor part is below.
+corner (doc/design_notes.md). supply_current is the transistor conversion's
+51.6 uA plus the control's 47.9 uA, under 1 % inside its limit (below).
 
 The project's own rows, from the same report:
 
@@ -114,6 +117,8 @@ The project's own rows, from the same report:
 | model_trim2_error (C, model over -20 to 125 C in 1 C steps) | at most 2.5 | 2 | | |
 | model_trim2_error_stretch (C, stretch) | at most 1.5 | 2, missed | | |
 | model_resolution (C/LSB, model's mean code in 1 C steps) | at most 1.2 | 0.903 | | |
+| flow_cell_area (um2, routed control) | at most 15,000 | 17,476, missed, pending | | |
+| control_current (uA, control from start to done at 50 MHz) | at most 25 | 47.9, missed, pending | | |
 
 The counted ring is slower on its extracted netlist, so every count is about
 25 LSB lower than on the schematic rings at tt, and the slope is 7 to 9 %
@@ -125,8 +130,8 @@ under build/signoff/tsense/spec), beside the row figures:
 
 | figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| transfer: raw at -20 / 25 / 60 / 100 / 125 C | 479 / 530.75 / 572 / 621.5 / 653 | 369 / 412 / 447 / 489.25 / 517 | 605 / 664.25 / 712 / 769.25 / 805 |
-| transfer: trim words gain / offset / curve | 846 / 2002 / -152 | 994 / 1545 / -206 | 731 / 2517 / -109 |
+| transfer: raw at -20 / 25 / 60 / 100 / 125 C | 479 / 530.75 / 572 / 621.5 / 653 | 369 / 412 / 447 / 489.25 / 517 | 605 / 664.5 / 712 / 769 / 805 |
+| transfer: trim words gain / offset / curve | 846 / 2002 / -152 | 994 / 1545 / -206 | 735 / 2519 / -106 |
 | supply: raw at 1.14 / 1.20 / 1.26 V, 25 C | 530 / 531 / 530 | 411 / 411 / 411 | 664 / 664 / 665 |
 | view_check: raw on transistors / logic view | 531 / 531 | 369 / 369 | 805 / 805 |
 | op_sweep: worst rail error (mV) | 0.64 | 0.72 | 0.62 |
@@ -136,7 +141,9 @@ At tt the ripple bench read 531, 530, 530, 530, 531 and 531 at its six
 phases, with up to 6.06 mV peak to peak on the rail over a conversion. The
 sequence bench raised done 990 ns into each 2 us slot with raw 531 twice, and
 its conversion wholly on transistors read 531 with 51.6 uA of VDD plus IBIAS
-current (idd_core_ua, without the control).
+current (idd_core_ua). Replayed on the routed control, the same conversion's
+control ports gave 47.9 uA from OpenSTA over the same start-to-done interval
+(control_ua, 48 % of the macro's 99.5 uA), and 1.5 uA while ready and idle.
 
 ### Model and control
 
@@ -169,9 +176,18 @@ The logic bench runs tsense_ctrl around the model in Icarus at 50 and 25 MHz:
 of-range and saturating trim words, each temp checked against the
 correction computed in the bench's own arithmetic, and the DR9 cases (start
 held high, stop forced high through power-up, rst_n and en dropped
-mid-window, a stopped ring). It made 1085 checks at each clock with no
+mid-window, a stopped ring). It made 1211 checks at each clock with no
 failure, and the reset test found no unknown output. The planted logic fault
 (the stop synchroniser left uncleared by clr) failed it with 2 failed checks.
+
+The flow bench measured the routed control that `make flow` built: no
+violation after detailed routing, a worst setup slack of 9.089 ns with the
+slow library and a worst hold slack of 0.136 ns with the fast one, both with
+a 5 % derate on the flow's extracted parasitics, and 17,476 um2 in 1,572
+cells without the fill cells. That is over the control's budget of
+15,000 um2 (flow_cell_area, pending), and its 47.9 uA while converting is
+over its budget of 25 uA (control_current, pending), though the macro meets
+supply_current (doc/design_notes.md, Control current and Control area).
 
 tests/trim/procedure.test, in the project's own tests of that run, trimmed
 the three corners and the 30 trim_cover samples on the model. The words that
@@ -249,36 +265,40 @@ figures (doc/design_notes.md). Each run with a settled start is preceded by
 benches/rail_load.cir, 5 to 10 s of one core, which measures the load that
 the rail carries until en.
 
-The CI run of commit 1ad7be6 took 210.0 core-minutes (12469 s user and
-130 s system) and 33.8 minutes of wall time on all eight cores, within the
+The CI run of commit 52c9ca6 took 235.4 core-minutes (13959 s user and
+162 s system) and 38.4 minutes of wall time on all eight cores, within the
 budget of 260 core-minutes and 45 minutes. Each bench's ngspice CPU time and
 wall time in that run, sampled every 2 s by .ci/bench_cpu.sh, so that a run
 of a few seconds reads up to 2 s short:
 
 | bench | tt core-min / wall-min | slow_cold | fast_hot |
 |---|---|---|---|
-| transfer (5 processes) | 21.1 / 8.7 | 21.2 / 8.4 | 20.5 / 21.6 |
-| supply (4 processes) | 7.5 / 11.5 | 7.5 / 15.1 | 7.3 / 6.9 |
-| view_check (2 processes, one on transistors) | 8.0 / 9.2 | 8.0 / 9.7 | 8.5 / 11.1 |
-| ripple (6 processes and the noise estimate) | 14.4 / 11.4 | | |
-| sequence (2 processes, one on transistors) | 14.3 / 21.5 | | |
-| model (5 conversions, 4 ring and LDO runs) | 12.8 / 6.7 | | |
-| fault ring_sense_stack_short (model) | 12.8 / 2.6 | | |
-| trim_cover (30 samples at five temperatures, one process each) | 11.9 in all / 0.3 to 0.4 each | | |
-| counter_parity (2 processes) | 2.5 / 1.9 | 3.1 / 2.4 | 2.0 / 1.5 |
-| ldo_start | 1.4 / 1.4 | 0.9 / 0.9 | 2.0 / 2.0 |
-| tff_toggle | 1.2 / 1.2 | 1.2 / 1.2 | 1.3 / 1.3 |
-| ring_pair (tsense.toml) | 0.9 / 0.9 | 0.9 / 0.9 | 1.0 / 1.0 |
-| ring_pair (rings.toml) | 0.9 / 0.9 | 0.9 / 0.8 | 1.0 / 0.9 |
-| op_sweep | 0.9 / 0.9 | 0.9 / 0.9 | 1.0 / 1.0 |
-| ldo_loop | 0.5 / 0.5 | 0.5 / 0.5 | 0.5 / 0.5 |
-| ldo_psr | 0.3 / 0.3 | 0.3 / 0.2 | 0.3 / 0.2 |
-| fault ldo_miller_to_vss (ldo_loop) | 0.5 / 0.6 | 0.5 / 0.6 | 0.5 / 0.5 |
+| transfer (5 processes) | 21.7 / 12.2 | 22.4 / 16.4 | 24.1 / 20.1 |
+| supply (4 processes) | 7.3 / 9.5 | 7.3 / 2.5 | 7.0 / 5.0 |
+| view_check (2 processes, one on transistors) | 9.4 / 10.7 | 9.4 / 10.8 | 10.0 / 11.8 |
+| ripple (6 processes and the noise estimate) | 16.4 / 18.7 | | |
+| sequence (2 processes, one on transistors, and the control's replay) | 15.9 / 25.3 | | |
+| model (5 conversions, 4 ring and LDO runs) | 15.2 / 5.4 | | |
+| fault ring_sense_stack_short (model) | 12.9 / 2.5 | | |
+| trim_cover (30 samples at five temperatures, one process each) | 13.1 in all / 0.4 to 0.5 each | | |
+| counter_parity (2 processes) | 3.1 / 2.5 | 3.8 / 3.0 | 2.4 / 1.8 |
+| ldo_start | 1.6 / 1.6 | 1.0 / 1.0 | 2.1 / 2.1 |
+| tff_toggle | 1.5 / 1.5 | 1.3 / 1.3 | 1.4 / 1.4 |
+| ring_pair (tsense.toml) | 1.1 / 1.1 | 1.1 / 1.1 | 1.2 / 1.2 |
+| ring_pair (rings.toml) | 1.0 / 1.0 | 1.0 / 0.9 | 1.1 / 1.1 |
+| op_sweep | 1.0 / 1.0 | 1.0 / 1.0 | 1.2 / 1.2 |
+| ldo_loop | 0.5 / 0.5 | 0.5 / 0.4 | 0.5 / 0.5 |
+| ldo_psr | 0.3 / 0.3 | 0.3 / 0.3 | 0.3 / 0.3 |
+| fault ldo_miller_to_vss (ldo_loop) | 0.5 / 0.5 | 0.5 / 0.5 | 0.5 / 0.5 |
 
-All ngspice processes together took 203.5 core-minutes; the rest of the run
-(Icarus builds and the logic bench, xschem, Magic, KLayout's DRC, the
-project's own tests) took about 6.5. The model bench and its fault added
-25.6 core-minutes, the logic bench and its fault a few seconds.
+All ngspice processes together took 223.9 core-minutes, against 203.2 in the
+CI run of commit e78033f with the same decks but for the trim words and the
+control: the same benches read 3 to 19 % slower on this day. The rest of the
+run took about 11.5: `make flow` routed the control in 127 s of wall time
+(its CPU time was not sampled; routed alone on eight cores, an earlier
+version of the RTL took 302 CPU-seconds), and the flow bench, the control's
+replay and power report, the Icarus builds, the logic bench, xschem, Magic,
+KLayout's DRC and the project's own tests took the rest.
 
 ## Ports
 

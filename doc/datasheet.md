@@ -49,7 +49,7 @@ converts.
 
 ## Characteristics
 
-Every figure in this table comes from the CI run of commit e78033f
+Every figure in this table comes from the CI run of commit 52c9ca6
 (build/signoff/tsense/spec/values.csv of that run). The corners are tt (1.20 V,
 25 C), slow_cold (ss, 1.14 V, -20 C, passives wcs) and fast_hot (ff, 1.26 V,
 125 C, passives bcs). Benches that sweep temperature set their own
@@ -65,23 +65,33 @@ product's control, built from block runs at tt.
 | characteristic | limit | tt | slow_cold | fast_hot | source |
 |---|---|---|---|---|---|
 | conversion time, start to done (us) | at most 2.0 | 1.20 | 1.40 | 1.04 | extracted rings |
-| coarsest step between test temperatures (C/LSB) | at most 1.2 | 0.870 | 1.047 | 0.760 | extracted rings |
-| finest step between test temperatures (C/LSB) | at least 0.5 | 0.794 | 0.901 | 0.699 | extracted rings |
+| coarsest step between test temperatures (C/LSB) | at most 1.2 | 0.870 | 1.047 | 0.756 | extracted rings |
+| finest step between test temperatures (C/LSB) | at least 0.5 | 0.794 | 0.901 | 0.694 | extracted rings |
 | error after two-point trim at -20, 25, 60, 100 and 125 C (C) | at most 2.5 | 1 | 1 | 1 | extracted rings |
 | the same, stretch limit (C) | at most 1.5 | 1 | 1 | 1 | extracted rings |
 | error after one-point trim at 25 C, stretch limit (C) | at most 3.0 | 1 | 14, missed | 13, missed | extracted rings |
 | reading shift from 1.14 to 1.26 V at 25 C (C) | at most 3.0 | 0.824 | 0 | 0.714 | extracted rings |
 | spread of six conversions under 50 mV, 10 MHz ripple on VDD (LSB) | at most 2 | 1 | | | extracted rings |
 | two back-to-back conversions at 500 kS/s after power-up, difference (LSB) | at most 1 | 0 | | | extracted rings |
-| supply current while converting, VDD plus IBIAS, control included (uA) | at most 100 | PENDING | | | |
+| supply current while converting, VDD plus IBIAS, control included (uA) | at most 100 | 99.5 | | | extracted rings, window and counter on transistors, and the routed control in OpenSTA |
 | LDO phase margin, rings stopped and running, at -20 and 125 C (deg) | at least 45 | 58.5 | 54.8 | 59.0 | extracted rings |
 | LDO start-up, en to rail within 1 % (us) | at most 10 | 2.00 | 2.21 | 1.97 | extracted rings |
 | model against transistors at the five temperatures (LSB) | at most 1 | 1 | | | model, extracted rings |
 | model error after two-point trim, -20 to 125 C in 1 C steps (C) | at most 2.5 | 2 | | | model |
 | the same, stretch limit (C) | at most 1.5 | 2, missed | | | model |
-| control area (um2) | | PENDING | | | |
-| control routing, violations after detailed routing | at most 0 | PENDING | | | |
-| control timing, worst setup and hold slack at 50 MHz with a 5 % derate (ns) | at least 0 | PENDING | | | |
+| control current while converting at 50 MHz, its budget (uA) | at most 25 | 47.9, missed | | | routed control in OpenSTA |
+| control cell area, its budget (um2) | at most 15,000 | 17,476, missed | | | routed control |
+| control routing, violations after detailed routing | at most 0 | 0 | | | routed control |
+| control timing, worst setup slack (slow library) and hold slack (fast library) at 50 MHz with a 5 % derate (ns) | at least 0 | 9.089, 0.136 | | | routed control |
+
+The supply current is the sum of one conversion with every analog device,
+the window and the counter on transistors (51.6 uA), and the control's
+current (47.9 uA) from OpenSTA's power report on its routed netlist, with
+the activity of that conversion's own control ports replayed on it and
+averaged over the same start-to-done interval. It meets the limit with under
+1 % to spare, and the control misses its own budgets of 25 uA and
+15,000 um2 (README.md and doc/design_notes.md). While ready and idle the
+control draws 1.5 uA.
 
 The one-point trim keeps the gain word of tt, and the count's slope moves by
 about 20 % with the MOS corner, so its error at the outer corners misses the
@@ -173,7 +183,7 @@ and the script in its footer and in a PNG comment.
 Raw code against die temperature at the three corners, the mean of the
 conversions at each of the transfer bench's five temperatures (four at 25 and
 100 C, one elsewhere). Whole sensor with the extracted rings, CI run of
-commit e78033f.
+commit 52c9ca6.
 
 ![Error after two-point trim](trim_error.png)
 
@@ -181,23 +191,22 @@ Error after each corner's own two-point trim at 25 and 100 C, for every
 conversion of the transfer bench, corrected with trim/correct.tcl of the same
 commit. The grey points are the real-number model at tt, every error that
 100 random phases of C gave at each degree from -20 to 125 C after the model
-bench's own trim. CI run of commit e78033f, whole sensor with the extracted
+bench's own trim. CI run of commit 52c9ca6, whole sensor with the extracted
 rings, and the model.
 
 ![Rail start-up](rail_startup.png)
 
 VRING against time from en at the three corners, with both rings running on
 it (ldo_start bench, 20 ns samples). In these samples the rail dips to about
-18 mV below VSS before it rises. Schematic LDO with the extracted rings, `signoff sim` runs of
-ldo_start on the work tree of commit e78033f with local changes.
+18 mV below VSS before it rises. Schematic LDO with the extracted rings, CI
+run of commit 52c9ca6.
 
 ![LDO loop gain and phase](ldo_loop.png)
 
 Loop gain and phase of the LDO at each corner, for the case of the four
 (rings stopped or running, -20 or 125 C, each at the corner's process and
 supply) with the least phase margin. Schematic LDO with the extracted rings,
-`signoff sim` runs of ldo_loop on the work tree of commit e78033f with local
-changes.
+CI run of commit 52c9ca6.
 
 ![The drawn rings](rings_layout.png)
 

@@ -1198,8 +1198,8 @@ rounded to 1/4 C, and rounds the square to 16 C^2. An exhaustive sweep in
 Tcl over all 2,097,152 linear products at the curve words -512 and 511 (the
 error is linear in the word) put the sum before rounding within 0.096 C of
 the formula, and with a zero curve word the rounding is exact.
-trim/correct.tcl follows the RTL bit for bit, and tests/logic checks 6136
-vectors of it against the RTL.
+trim/correct.tcl follows the RTL bit for bit, and tests/logic makes 6136
+checks of the RTL against its vectors.
 
 A carry-save tree in place of the chained row adders was tried and not
 kept, because Yosys mapped it to 15,013 um2 against 14,764 for the chain.
@@ -1250,12 +1250,12 @@ alike):
 | operands held between corrections, Yosys's carry chains, buf_1 trees | 63.3 | about 114.7 |
 | kit's clock gate, no tree on clk and the counting clock, Gray low bits | 50.9 | about 102.3 |
 | linear reading from the count, stop held rather than edge-detected | 49.9 | 101.6 (full bench run) |
-| timer in gated two-bit stages, stop held on the second stage | 47.9 | about 99.5 |
+| timer in gated two-bit stages, stop held on the second stage | 47.9 | 99.5 (CI run of commit 52c9ca6) |
 
-In the last step a conversion took 23.8 pJ in the window (the timer's first
-stage 8, the gates 6, the synchroniser 4.5) and 33.7 pJ in the correction
-(the multiplier's logic and buffers about 20, the capture and state flops
-about 8). The margin to 100 uA is under 1 %. The next steps would be
+In the last step a conversion took 23.8 pJ in the window (the timer 9.5, the
+gates 6.1, the synchroniser 4.5) and 33.7 pJ in the correction (the
+multiplier's logic and its buffers about 20, the capture, state and timer
+flops about 8). The margin to 100 uA is under 1 %. The next steps would be
 sampling stop on fewer edges, which costs conversion cycles, or current
 from the core. The control's own budget (control_current, 25 uA) stays
 missed at 47.9 uA.
@@ -1272,9 +1272,9 @@ flow_cell_area is missed. Attempts on the routed control:
 Yosys alone (synth, dfflibmap and abc on the typical library) maps the same
 RTL to 14,764 um2 and 1,107 cells. The stock flow's ABC script (map -B 0.9,
 buffer, upsize, dnsize) gives about 1,400 cells, and its port and fanout
-buffers add about 150 more. Dropping the port buffers (DONT_BUFFER_PORTS)
-would take off about 600 um2 and was not done, because the control's ports
-drive the chip's own wires.
+buffers add about 150 more. Dropping the 82 port buffers
+(DONT_BUFFER_PORTS) would take off about 600 um2 and was not done, because
+the control's ports drive the chip's own wires.
 
 ### Found on the way
 
