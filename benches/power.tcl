@@ -439,7 +439,8 @@ proc power::annotated {text} {
 proc power::routed {} {
     variable root
     global env
-    set results [file join $root build flow results ihp-sg13g2 tsense_ctrl base]
+    set work [expr {[info exists env(TSENSE_FLOW_WORK)] ? $env(TSENSE_FLOW_WORK) : [file join $root build flow]}]
+    set results [file join $work results ihp-sg13g2 tsense_ctrl base]
     set flow_home [expr {[info exists env(FLOW_HOME)] ? $env(FLOW_HOME) : "/opt/orfs/flow"}]
     set routed [dict create \
         netlist [file join $results 6_final.v] \
@@ -451,11 +452,9 @@ proc power::routed {} {
             error "power: $path is missing; run make flow"
         }
     }
-    set rtl [file join $root rtl tsense_ctrl.sv]
-    foreach key {netlist spef} {
-        if {[file mtime [dict get $routed $key]] < [file mtime $rtl]} {
-            error "power: [dict get $routed $key] is older than $rtl; run make flow"
-        }
+    # The flow script alone decides whether the routed design is current.
+    if {[catch {exec bash [file join $root flow run.sh] --check 2>@1} message]} {
+        error "power: [lindex [split $message \n] 0]"
     }
     return $routed
 }

@@ -36,7 +36,7 @@ export TNS_END_PERCENT = 100
 # CLOCK TREE
 # Liberty's fanout limit of 8 binds the tree too. Trees are built only where
 # a gated clock fans out past that: the state clock (named after the first
-# gate that it feeds) and the four capture clocks. clk drives two gates, and
+# gate that it feeds) and the three capture clocks. clk drives two gates, and
 # the counting clock six sinks, straight from their gates, because a tree
 # there would switch every cycle while the control waits for stop. The trees
 # use the smallest buffer, without the delay buffers that would balance the
@@ -46,7 +46,7 @@ export TNS_END_PERCENT = 100
 export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -sink_clustering_size 8 \
     -distance_between_buffers 100 -buf_list {sg13g2_buf_1} -root_buf sg13g2_buf_1 \
     -no_insertion_delay -dont_use_dummy_load \
-    -clk_nets {linear_gate.clk raw_clk linear_clk square_clk temp_clk}
+    -clk_nets {capture_gate.clk capture_clk square_clk temp_clk}
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(TSENSE_FLOW)/post_cts.tcl
 

@@ -31,12 +31,19 @@ proc report::route_violations {log} {
 }
 
 # OPENROAD RUNS
-# Each corner in its own openroad process, so that only its library is loaded.
-proc report::openroad {script} {
+# Each corner in its own openroad process, so that only its library is
+# loaded. The script and its output stay beside the results.
+proc report::openroad {script lines} {
+    set file [open $script w]
+    puts $file [join $lines \n]
+    close $file
     set command [list openroad -no_init -no_splash -exit $script]
     if {[catch {exec {*}$command 2>@1} text]} {
         error "openroad failed on $script: $text"
     }
+    set file [open [file rootname $script].log w]
+    puts $file $text
+    close $file
     return $text
 }
 
@@ -51,9 +58,7 @@ proc report::corner_run {results corner check} {
             error "$path is missing"
         }
     }
-    set script [file join $results report_$corner.tcl]
-    set file [open $script w]
-    puts $file [join [list \
+    return [openroad [file join $results report_$corner.tcl] [list \
         "read_db [file join $results 6_final.odb]" \
         "read_liberty $liberty" \
         "set ::clock_tree_built 1" \
@@ -70,13 +75,7 @@ proc report::corner_run {results corner check} {
         "}" \
         "puts \"floating_outputs = \$floating\"" \
         "report_checks -path_delay $check -group_path_count 1 -format full_clock_expanded" \
-        "puts \"worst_slack = \[worst_slack -$check\]\""] \n]
-    close $file
-    set text [openroad $script]
-    set file [open [file rootname $script].log w]
-    puts $file $text
-    close $file
-    return $text
+        "puts \"worst_slack = \[worst_slack -$check\]\""]]
 }
 
 proc report::slack {text} {
@@ -115,9 +114,7 @@ proc report::slack {text} {
 # the clock tree and its dummy loads, the buffers of placement and timing
 # repair, tie cells and any antenna diodes. The platform places no tap cells.
 proc report::area {results} {
-    set script [file join $results report_area.tcl]
-    set file [open $script w]
-    puts $file [join [list \
+    set text [openroad [file join $results report_area.tcl] [list \
         "read_db [file join $results 6_final.odb]" \
         "read_liberty $::env(FLOW_HOME)/platforms/ihp-sg13g2/lib/sg13g2_stdcell_typ_1p20V_25C.lib" \
         "set area 0.0" \
@@ -131,9 +128,7 @@ proc report::area {results} {
         "    incr count" \
         "}" \
         "puts \"cell_area_um2 = \[format %.1f \$area\]\"" \
-        "puts \"cell_count = \$count\""] \n]
-    close $file
-    set text [openroad $script]
+        "puts \"cell_count = \$count\""]]
     if {![regexp {(?n)^cell_area_um2 = ([0-9.]+)$} $text -> area]
             || ![regexp {(?n)^cell_count = (\d+)$} $text -> count]} {
         error "no cell area in openroad's output: $text"

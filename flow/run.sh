@@ -3,14 +3,18 @@
 set -euo pipefail
 
 usage() {
-    echo "usage: flow/run.sh [--report]" >&2
+    echo "usage: flow/run.sh [--report | --check]" >&2
     exit 2
 }
 
 mode=build
 case $# in
     0) ;;
-    1) [ "$1" = --report ] || usage; mode=report ;;
+    1) case $1 in
+           --report) mode=report ;;
+           --check) mode=check ;;
+           *) usage ;;
+       esac ;;
     *) usage ;;
 esac
 
@@ -58,8 +62,11 @@ if [ $mode = build ] && reason=$(stale); then
 fi
 
 # REPORT
+# --check only says whether the routed design is usable, for the benches
+# that read it.
 if reason=$(stale); then
     echo "flow: the routed design is not usable ($reason); run flow/run.sh" >&2
     exit 1
 fi
+[ $mode = check ] && exit 0
 exec tclsh "$flow/report.tcl" "$results" "$logs"

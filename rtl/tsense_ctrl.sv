@@ -83,12 +83,11 @@ module tsense_ctrl #(
     // power-up and conversions, and each further stage of the timer runs on
     // every fourth edge of the one below. state_clk ticks only on edges where
     // a power or sequencer flop changes, so it is off through the window. The
-    // capture gates hang off state_clk and each opens for its own cycle.
+    // capture gates hang off state_clk and each opens for its own step.
 
     logic count_clk;
     logic state_clk;
-    logic raw_clk;
-    logic linear_clk;
+    logic capture_clk;                 // raw and the linear reading, on the synchronised stop
     logic square_clk;
     logic temp_clk;
     logic count_enable;
@@ -99,8 +98,7 @@ module tsense_ctrl #(
 
     tsense_ctrl_clock_gate count_gate (.clk(clk), .enable(count_enable), .gated_clk(count_clk));
     tsense_ctrl_clock_gate state_gate (.clk(clk), .enable(state_enable), .gated_clk(state_clk));
-    tsense_ctrl_clock_gate raw_gate (.clk(state_clk), .enable(stop_rise & en), .gated_clk(raw_clk));
-    tsense_ctrl_clock_gate linear_gate (.clk(state_clk), .enable(linear_step & en), .gated_clk(linear_clk));
+    tsense_ctrl_clock_gate capture_gate (.clk(state_clk), .enable(linear_step & en), .gated_clk(capture_clk));
     tsense_ctrl_clock_gate square_gate (.clk(state_clk), .enable(square_step & en), .gated_clk(square_clk));
     tsense_ctrl_clock_gate temp_gate (.clk(state_clk), .enable(temp_step & en), .gated_clk(temp_clk));
 
@@ -308,18 +306,13 @@ module tsense_ctrl #(
 
     // CAPTURE
 
-    always_ff @(posedge raw_clk or negedge rst_n) begin
-        if (!rst_n)
-            raw <= '0;
-        else
-            raw <= {ovf, count};
-    end
-
-    always_ff @(posedge linear_clk or negedge rst_n) begin
+    always_ff @(posedge capture_clk or negedge rst_n) begin
         if (!rst_n) begin
+            raw <= '0;
             linear <= '0;
             saturated <= 1'b0;
         end else begin
+            raw <= {ovf, count};
             linear <= {product[25], product[19:5]};
             saturated <= ovf | (product[25:20] != {6{product[25]}});
         end

@@ -279,4 +279,23 @@ test current-no-netlist {a missing routed netlist fails the replay} -body {
     power::replay [file join $scratch none.v] {} {} $scratch
 } -returnCodes error -match glob -result {power: the routed netlist * is missing; run make flow}
 
+# ROUTED DESIGN
+# power::routed leaves the judgement of an out-of-date design to flow/run.sh.
+test routed-stale {a routed design older than the RTL fails} -setup {
+    set work [file join $scratch stale_flow]
+    set base [file join $work results ihp-sg13g2 tsense_ctrl base]
+    file mkdir $base [file join $work logs ihp-sg13g2 tsense_ctrl base]
+    foreach path [list [file join $base 6_final.odb] [file join $base 6_final.v] [file join $base 6_final.spef] \
+            [file join $work logs ihp-sg13g2 tsense_ctrl base 5_2_route.log]] {
+        set file [open $path w]
+        close $file
+        file mtime $path [expr {[file mtime [file join $power::root rtl tsense_ctrl.sv]] - 100}]
+    }
+    set env(TSENSE_FLOW_WORK) $work
+} -body {
+    list [catch {power::routed} message] [string match "power: flow: the routed design is not usable*older than*" $message]
+} -cleanup {
+    unset env(TSENSE_FLOW_WORK)
+} -result {1 1}
+
 cleanupTests

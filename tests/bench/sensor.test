@@ -177,8 +177,8 @@ foreach {name words message} {
 
 # PLUSARGS
 test plusargs-passed "plusargs follow the run length in the control's sim_args" -body {
-    set text [slurp [file join [sensor::prepare test_plusargs -plusargs {+trace=/tmp/a.txt +quiet}] run.spice]]
-    regexp -line {sim_args=\[\S+ "\+conversions=1" "\+trace=/tmp/a.txt" "\+quiet"\]} $text
+    set text [slurp [file join [sensor::prepare test_plusargs -plusargs {+trace=build/tests/sensor/trace.txt +quiet}] run.spice]]
+    regexp -line {sim_args=\[\S+ "\+conversions=1" "\+trace=build/tests/sensor/trace.txt" "\+quiet"\]} $text
 } -result 1
 
 test plusargs-refused "a word that is not a plusarg is refused before any folder is written" -body {

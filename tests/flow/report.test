@@ -76,6 +76,17 @@ test run-report-stale {--report on a design older than the RTL fails} -body {
     list $status $stdout [string match "*is older than*tsense_ctrl.sv*" $stderr]
 } -result {1 {} 1}
 
+test run-check-current {--check on a current routed design passes and prints nothing} -body {
+    set work [fake_work current $route_log]
+    run_script $work --check
+} -result {0 {} {}}
+
+test run-check-stale {--check on a design older than the RTL fails} -body {
+    set work [fake_work stale_check $route_log [expr {[file mtime [file join $root rtl tsense_ctrl.sv]] - 100}]]
+    lassign [run_script $work --check] status stdout stderr
+    list $status $stdout [string match "*is older than*tsense_ctrl.sv*" $stderr]
+} -result {1 {} 1}
+
 test run-report-garbled {--report with a garbled routing log fails} -body {
     set work [fake_work garbled "routing went well\n"]
     lassign [run_script $work --report] status stdout stderr

@@ -440,7 +440,8 @@ failure is on the list in signoff/pending.
   cell area (flow/run.sh). It rebuilds only when the RTL or a file of flow/
   is newer than the routed design. `make test` and `make signoff` build it
   first; the flow bench (`bash flow/run.sh --report`) only measures it, and
-  fails when it is missing or out of date. The flow's own `make lvs` fails
+  fails when it is missing or out of date, which `flow/run.sh --check` alone
+  decides for the sequence bench too. The flow's own `make lvs` fails
   as installed, and LVS of the routed control is not a row.
 - The sequence bench adds the control's current to the transistor current of
   its conversion: the control in that run writes a trace of its input ports

@@ -1171,9 +1171,9 @@ The control opened one gate on busy, so 64 flops ran through every window
   stage toggles on each of its edges, and each further stage runs through
   its own gate on every fourth edge of the stage below.
 - The state gate opens only on edges where a power or sequencer flop
-  changes, so the sequencer is still through the window. raw, linear,
-  square and temp each have a gate on the state clock that opens for their
-  own cycle.
+  changes, so the sequencer is still through the window. raw and the
+  linear reading share a gate on the state clock, and square and temp each
+  have one, each open for its own cycle.
 
 The synchroniser has no third flop for an edge. The timer's second stage
 ticks four cycles after clr and takes the synchronised stop then: a stop
@@ -1212,7 +1212,7 @@ flow/config.mk, each of which the control's area or current asked for:
 - Synthesis keeps Yosys's own carry chains and maps for area. With the
   platform's Kogge-Stone map and no internal ABC pass the control took
   22,700 um2 at synthesis, and 16,900 with these settings.
-- Clock trees are built only for the state clock and the four capture
+- Clock trees are built only for the state clock and the three capture
   clocks, from sg13g2_buf_1, with no insertion delay and no dummy loads.
   The first routing had put three sg13g2_buf_4 on clk and three on the
   counting clock, which switched every cycle of the window, and CTS latency
@@ -1251,14 +1251,15 @@ alike):
 | kit's clock gate, no tree on clk and the counting clock, Gray low bits | 50.9 | about 102.3 |
 | linear reading from the count, stop held rather than edge-detected | 49.9 | 101.6 (full bench run) |
 | timer in gated two-bit stages, stop held on the second stage | 47.9 | 99.5 (CI run of commit 52c9ca6) |
+| raw and the linear reading on one gate, which had two with the same enable | 47.6 | about 99.2 |
 
-In the last step a conversion took 23.8 pJ in the window (the timer 9.5, the
+In the step before the last a conversion took 23.8 pJ in the window (the timer 9.5, the
 gates 6.1, the synchroniser 4.5) and 33.7 pJ in the correction (the
 multiplier's logic and its buffers about 20, the capture, state and timer
 flops about 8). The margin to 100 uA is under 1 %. The next steps would be
 sampling stop on fewer edges, which costs conversion cycles, or current
 from the core. The control's own budget (control_current, 25 uA) stays
-missed at 47.9 uA.
+missed at about 48 uA.
 
 ### Control area
 
@@ -1267,7 +1268,8 @@ flow_cell_area is missed. Attempts on the routed control:
 1. The rebuilt control on the flow's default synthesis: 22,943 um2.
 2. Yosys's own carry chains and area mapping: 17,516 um2.
 3. The carry-save tree (not kept, above), the kit's clock gates and the
-   staged timer: 16,979 to 17,476 um2 over the runs of this attempt.
+   staged timer, and raw and linear on one gate: 16,979 to 17,476 um2 over
+   the runs of this attempt.
 
 Yosys alone (synth, dfflibmap and abc on the typical library) maps the same
 RTL to 14,764 um2 and 1,107 cells. The stock flow's ABC script (map -B 0.9,
