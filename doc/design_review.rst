@@ -279,3 +279,10 @@ plan for the drawn rings, the model and the control.
      - flow_cell_area, missed after three attempts and pending: 14,764 um2
        from Yosys alone, about 17,500 routed; flow_setup; conversion_time;
        logic_bench
+   * - DR28
+     - The datasheet's supply shift came from one conversion per supply, whose
+       quantisation is as large as the effect, and VREF had no stated
+       sensitivity.
+     - medium
+     - Figure named as such with that caveat, and VREF's sensitivity given.
+     - datasheet and README

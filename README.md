@@ -76,7 +76,7 @@ below).
 | trim2_error_stretch (C) | at most 1.5 | 1 | 1 | 1 |
 | trim1_error_stretch (C) | at most 3.0 | 1 | 14, missed | 13, missed |
 | function_corners (LSB) | at least 1 | 31.5 | 27.75 | 36.0 |
-| supply_shift (C) | at most 3.0 | 0.824 | 0 | 0.714 |
+| supply_shift (C, one conversion at each supply) | at most 3.0 | 0.824 | 0 | 0.714 |
 | ripple_spread (LSB) | at most 2 | 1 | | |
 | function_typical (LSB) | at most 1 | 0 | | |
 | supply_current (uA) | at most 100 | 99.5 | | |
@@ -94,6 +94,11 @@ trim1_error_stretch is a stretch row, which gates nothing: the one-point trim
 keeps tt's gain word, and the count's slope moves by about 20 % with the MOS
 corner (doc/design_notes.md). supply_current is the transistor conversion's
 51.6 uA plus the control's 47.9 uA, under 1 % inside its limit (below).
+
+supply_shift is the largest minus the smallest raw code of one conversion at
+each of 1.14, 1.20 and 1.26 V, in C. One conversion's quantisation, up to
+about 1.2 LSB, is as large as the supply's effect on the mean count, so these
+figures do not bound the shift of the mean reading.
 
 The project's own rows, from the same report:
 

@@ -47,6 +47,14 @@ The clock must not be slower than 25 MHz, because a conversion must finish
 within 2 us at the slow corner. The trim words must be held while the macro
 converts.
 
+Every figure in this datasheet was measured with an ideal VREF. At tt the
+code moves by 0.54 to 0.61 LSB per mV of VREF over -20 to 125 C, about 0.5 C
+per mV, as computed from the model parameters in model/params/tt.txt
+(`make model-params` at commit 1ad7be6, runs of the extracted rings on the
+schematic LDO at VREF and 5 mV either side). The two-point trim removes only
+a constant and a linear part, so VREF's drift over temperature and supply
+beyond that, and its noise, add to the reading's error.
+
 ## Characteristics
 
 Every figure in this table comes from the CI run of commit 52c9ca6
@@ -70,7 +78,7 @@ product's control, built from block runs at tt.
 | error after two-point trim at -20, 25, 60, 100 and 125 C (C) | at most 2.5 | 1 | 1 | 1 | extracted rings |
 | the same, stretch limit (C) | at most 1.5 | 1 | 1 | 1 | extracted rings |
 | error after one-point trim at 25 C, stretch limit (C) | at most 3.0 | 1 | 14, missed | 13, missed | extracted rings |
-| reading shift from 1.14 to 1.26 V at 25 C (C) | at most 3.0 | 0.824 | 0 | 0.714 | extracted rings |
+| reading shift from 1.14 to 1.26 V at 25 C, one conversion at each supply (C) | at most 3.0 | 0.824 | 0 | 0.714 | extracted rings |
 | spread of six conversions under 50 mV, 10 MHz ripple on VDD (LSB) | at most 2 | 1 | | | extracted rings |
 | two back-to-back conversions at 500 kS/s after power-up, difference (LSB) | at most 1 | 0 | | | extracted rings |
 | supply current while converting, VDD plus IBIAS, control included (uA) | at most 100 | 99.5 | | | extracted rings, window and counter on transistors, and the routed control in OpenSTA |
@@ -83,6 +91,12 @@ product's control, built from block runs at tt.
 | control cell area, its budget (um2) | at most 15,000 | 17,476, missed | | | routed control |
 | control routing, violations after detailed routing | at most 0 | 0 | | | routed control |
 | control timing, worst setup slack (slow library) and hold slack (fast library) at 50 MHz with a 5 % derate (ns) | at least 0 | 9.089, 0.136 | | | routed control |
+
+The reading shift is the largest minus the smallest raw code of one
+conversion at each of 1.14, 1.20 and 1.26 V, in C with the gain of the same
+bench's conversions at 25 and 100 C. One conversion's quantisation, up to
+about 1.2 LSB, is as large as the supply's effect on the mean count, so these
+figures do not bound the shift of the mean reading.
 
 The supply current is the sum of one conversion with every analog device,
 the window and the counter on transistors (51.6 uA), and the control's
